@@ -1,0 +1,40 @@
+# weydet: build, test and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/weydet.toml
+COSIM := build/cosim/weydet_ctrl_cosim.vvp
+RTL := rtl/weydet_ctrl.sv
+COSIM_WRAPPER := benches/cosim/weydet_ctrl_cosim.sv
+
+.PHONY: all build test signoff conversion lock review clean
+
+all: build
+
+build: $(COSIM) build/synth/weydet_ctrl.json
+
+$(COSIM): $(RTL) $(COSIM_WRAPPER)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ -s weydet_ctrl_cosim $(RTL) $(COSIM_WRAPPER)
+
+# synthesis check of the control, the flow comes later
+build/synth/weydet_ctrl.json: $(RTL)
+	mkdir -p $(dir $@)
+	yosys -q -p "read_slang $(RTL); synth -top weydet_ctrl; stat; write_json $@" > build/synth/yosys.log
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+# one conversion at typical, high range, -4 dBm
+conversion: build
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at pin_dbm=-4 --at hi=1
+
+# the locked limits are copied, never edited
+lock:
+	cp ../shared/lock/signoff/weydet.limits.toml signoff/weydet.limits.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,61 @@
+Blocks and their ports
+======================
+
+Every analog block is one subcircuit in ``spice/NAME.spice``. The supplies come
+last in every port list. The core (``spice/weydet_core.inc``) wires the blocks
+together, and the top (``spice/weydet.inc``) adds the conversion control, which
+runs in ngspice through d_cosim, with kit buffers on both sides of the bridges.
+
+Bias distribution
+-----------------
+
+The bias block turns IREF (10 uA) into two mirror gate voltages and two common
+mode levels. Every consumer mirrors from a unit device, so a current is set by
+repeating the unit's width at the same length.
+
+========  ==========================================================
+Net       Meaning
+========  ==========================================================
+VBN       NMOS gate: ``sg13_lv_nmos w=2u l=2u`` sinks 5 uA (Vds >= 0.15 V)
+VBP       PMOS gate: ``sg13_lv_pmos w=4u l=2u`` sources 5 uA from VDD
+VCM       0.35 V, ladder common mode, decoupled on chip
+VCMC      0.35 V, comparator auto-zero level, decoupled on chip
+========  ==========================================================
+
+With EN low, VBN is pulled to VSS, VBP to VDD, and VCM and VCMC to VSS, so no
+branch draws current.
+
+Port lists
+----------
+
+=========  =================================================================
+Block      Ports
+=========  =================================================================
+bias       IREF EN VBN VBP VCM VCMC VDD VSS
+detpair    BRF BTN VBN OUTRF OUTTN VDD VSS
+rangenet   IN BASE HI BLANK REF VSS
+atten      REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS
+sh         IN OUT HOLD HOLDB VBP VDD VSS
+cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
+preamp     INP INN OUTP OUTN VBP VDD VSS
+latch      INP INN STROBE CMP READY VDD VSS
+phases     PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE GATE VDD VSS
+=========  =================================================================
+
+Signal conventions
+------------------
+
+* Digital levels are VSS and VDD, driven by kit standard cells.
+* BLANK is high while both driven sides of the coupling caps are clamped, that
+  is outside the detection window. The RF side clamps to VSS (the DC level of
+  RFIN), the tone side to VCM (the DC level of the ladder output).
+* HOLD is high while the sample-and-holds hold. HOLDB is its complement.
+* AZ is high during auto-zero. AZB is its complement.
+* The ladder legs are static during a comparison. The tone is gated by the window
+  clamp of its range net, so BLANK must rise only after HOLD has risen (the
+  detectors must still see both bursts when the S/H open). GATE is not used by
+  the attenuator.
+* CMP is high when the RF increment over rest is larger than the tone's, so
+  the SAR keeps the trial bit. READY rises once the latch has decided and
+  stays high until the latch is reset.
+* HI high selects the high range (C_P switched in).
