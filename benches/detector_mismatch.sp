@@ -1,7 +1,10 @@
 * detector pair mismatch, RF against tone at 50 mV peak at the bases
 .param hi=0
-.param emf=0.0611
 .param freq=2.4e9
+.param code=511
+* EMFs that put 50 mV peak on each base in the low range
+.param emfref=0.0663
+.param emfrf=0.0633
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -15,23 +18,60 @@ xbufen en enin vdd 0 sg13g2_buf_1
 vhi hipad 0 {hi*vdd}
 rvhi hipad hiin 50
 xbufhi hisel hiin vdd 0 sg13g2_buf_1
-vbl blpad 0 0
+
+* rest under the clamp to 10.5 ns, then one window to the end
+vbl blpad 0 pwl(0 {vdd} 10.5n {vdd} 10.6n 0)
 rvbl blpad blin 50
-xbufbl blank blin vdd 0 sg13g2_buf_1
+xbufbl blank blin vdd 0 sg13g2_buf_2
 
-* carrier envelope: rest, 50 mV at the bases, then 10% more for the slope
-vamp envelope 0 pwl(0 0 10n 0 10.1n 1 30n 1 30.1n 1.1 50n 1.1)
+* code bits through kit buffers
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+vb0 bpad0 0 {vdd*bit(0)}
+vb1 bpad1 0 {vdd*bit(1)}
+vb2 bpad2 0 {vdd*bit(2)}
+vb3 bpad3 0 {vdd*bit(3)}
+vb4 bpad4 0 {vdd*bit(4)}
+vb5 bpad5 0 {vdd*bit(5)}
+vb6 bpad6 0 {vdd*bit(6)}
+vb7 bpad7 0 {vdd*bit(7)}
+vb8 bpad8 0 {vdd*bit(8)}
+rb0 bpad0 bin0 50
+rb1 bpad1 bin1 50
+rb2 bpad2 bin2 50
+rb3 bpad3 bin3 50
+rb4 bpad4 bin4 50
+rb5 bpad5 bin5 50
+rb6 bpad6 bin6 50
+rb7 bpad7 bin7 50
+rb8 bpad8 bin8 50
+xbufb0 b0 bin0 vdd 0 sg13g2_buf_2
+xbufb1 b1 bin1 vdd 0 sg13g2_buf_2
+xbufb2 b2 bin2 vdd 0 sg13g2_buf_2
+xbufb3 b3 bin3 vdd 0 sg13g2_buf_2
+xbufb4 b4 bin4 vdd 0 sg13g2_buf_2
+xbufb5 b5 bin5 vdd 0 sg13g2_buf_2
+xbufb6 b6 bin6 vdd 0 sg13g2_buf_2
+xbufb7 b7 bin7 vdd 0 sg13g2_buf_2
+xbufb8 b8 bin8 vdd 0 sg13g2_buf_2
 
-* RF from 25 ohm plus R_M, tone from the ladder's R_U at VCM, 90 degrees apart
-brf rfemf 0 v = {emf}*v(envelope)*sin(2*pi*{freq}*time)
-rrf rfemf rfin 600
-btn tnemf 0 v = 0.35 + {emf}*v(envelope)*cos(2*pi*{freq}*time)
-rtn tnemf tnin 600
+* carrier envelopes
+* The RF ramps up before the window opens. Both sources then step by 10% for
+* the slope, ramped over exactly one carrier period from 30 ns so the AC
+* coupling of REFIN picks up no DC shift.
+vrfamp rfenvelope 0 pwl(0 0 9n 0 10n 1 30n 1 30.41667n 1.1)
+vrefamp refenvelope 0 pwl(0 1 30n 1 30.41667n 1.1)
+
+* host reference behind 10 ohm, board coupler behind 25 ohm, 90 degrees apart
+bref refemf 0 v = {emfref}*v(refenvelope)*cos(2*pi*{freq}*time)
+rhost refemf refin 10
+brf rfemf 0 v = {emfrf}*v(rfenvelope)*sin(2*pi*{freq}*time)
+rrf rfemf rfin 25
 
 * front end
 xbias iref en vbn vbp vcm vcmc vdd 0 bias
-xrnrf rfin brf hisel blank 0 0 rangenet
-xrntn tnin btn hisel blank vcm 0 rangenet
+xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
+xrnrf rfm brf hisel blank vcm 0 rangenet
+xrntn tone btn hisel blank vcm 0 rangenet
 xdet brf btn vbn outrf outtn vdd 0 detpair
 
 * next stage: the S/H of each side, tracking
@@ -45,6 +85,7 @@ xshrf outrf shrf hold holdb vbp vdd 0 sh
 xshtn outtn shtn hold holdb vbp vdd 0 sh
 
 .control
+save v(outrf) v(outtn) v(brf) v(btn)
 tran 5p 50n 0 5p
 linearize v(outrf) v(outtn) v(brf) v(btn)
 wrdata detector.txt v(outrf) v(outtn) v(brf) v(btn)

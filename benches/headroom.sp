@@ -1,10 +1,10 @@
 * base headroom and swing at the top of each range
 .param hi=0
 .param freq=2.4e9
-* 0 dBm, or +6 dBm in the high range, from 25 ohm and R_M
+.param code=511
+* 0 dBm, or +6 dBm in the high range, at the board's coupler
 .param emfrf={0.16*pwr(10, 6*hi/20)}
-* code 511 of the 160 mV or 320 mV reference, from the ladder's R_U
-.param emftn={0.16*(1+hi)*511/512}
+.param emfref={0.16*(1+hi)}
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -18,21 +18,54 @@ xbufen en enin vdd 0 sg13g2_buf_1
 vhi hipad 0 {hi*vdd}
 rvhi hipad hiin 50
 xbufhi hisel hiin vdd 0 sg13g2_buf_1
-vbl blpad 0 0
-rvbl blpad blin 50
-xbufbl blank blin vdd 0 sg13g2_buf_1
 
-* carriers ramp up over 1 ns, 90 degrees apart
-vamp envelope 0 pwl(0 0 5n 0 6n 1 30n 1)
+* window opens at 10 ns, after the RF has ramped up
+vbl blpad 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
+rvbl blpad blin 50
+xbufbl blank blin vdd 0 sg13g2_buf_2
+
+* code bits through kit buffers
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+vb0 bpad0 0 {vdd*bit(0)}
+vb1 bpad1 0 {vdd*bit(1)}
+vb2 bpad2 0 {vdd*bit(2)}
+vb3 bpad3 0 {vdd*bit(3)}
+vb4 bpad4 0 {vdd*bit(4)}
+vb5 bpad5 0 {vdd*bit(5)}
+vb6 bpad6 0 {vdd*bit(6)}
+vb7 bpad7 0 {vdd*bit(7)}
+vb8 bpad8 0 {vdd*bit(8)}
+rb0 bpad0 bin0 50
+rb1 bpad1 bin1 50
+rb2 bpad2 bin2 50
+rb3 bpad3 bin3 50
+rb4 bpad4 bin4 50
+rb5 bpad5 bin5 50
+rb6 bpad6 bin6 50
+rb7 bpad7 bin7 50
+rb8 bpad8 bin8 50
+xbufb0 b0 bin0 vdd 0 sg13g2_buf_2
+xbufb1 b1 bin1 vdd 0 sg13g2_buf_2
+xbufb2 b2 bin2 vdd 0 sg13g2_buf_2
+xbufb3 b3 bin3 vdd 0 sg13g2_buf_2
+xbufb4 b4 bin4 vdd 0 sg13g2_buf_2
+xbufb5 b5 bin5 vdd 0 sg13g2_buf_2
+xbufb6 b6 bin6 vdd 0 sg13g2_buf_2
+xbufb7 b7 bin7 vdd 0 sg13g2_buf_2
+xbufb8 b8 bin8 vdd 0 sg13g2_buf_2
+
+* host reference runs throughout, RF ramps up over 1 ns from 5 ns, 90 degrees behind
+vamp envelope 0 pwl(0 0 5n 0 6n 1)
+bref refemf 0 v = {emfref}*cos(2*pi*{freq}*time)
+rhost refemf refin 10
 brf rfemf 0 v = {emfrf}*v(envelope)*sin(2*pi*{freq}*time)
-rrf rfemf rfin 600
-btn tnemf 0 v = 0.35 + {emftn}*v(envelope)*cos(2*pi*{freq}*time)
-rtn tnemf tnin 600
+rrf rfemf rfin 25
 
 * front end
 xbias iref en vbn vbp vcm vcmc vdd 0 bias
-xrnrf rfin brf hisel blank 0 0 rangenet
-xrntn tnin btn hisel blank vcm 0 rangenet
+xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
+xrnrf rfm brf hisel blank vcm 0 rangenet
+xrntn tone btn hisel blank vcm 0 rangenet
 xdet brf btn vbn outrf outtn vdd 0 detpair
 
 * next stage: the S/H of each side, tracking

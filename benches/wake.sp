@@ -1,5 +1,7 @@
 * wake from sleep: bias and detector outputs settling after EN rises
 .param hi=0
+* the control presents code 0 until its first SAR clock
+.param code=0
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -13,24 +15,54 @@ xbufen en enin vdd 0 sg13g2_buf_1
 vhi hipad 0 {hi*vdd}
 rvhi hipad hiin 50
 xbufhi hisel hiin vdd 0 sg13g2_buf_1
+
 * detectors blanked at rest
 vbl blpad 0 {vdd}
 rvbl blpad blin 50
-xbufbl blank blin vdd 0 sg13g2_buf_1
+xbufbl blank blin vdd 0 sg13g2_buf_2
 
-* quiet carriers: the board at 0 V, the ladder output resting on VCM
-rrf 0 rfin 600
-rtn vcm tnin 600
+* code bits through kit buffers
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+vb0 bpad0 0 {vdd*bit(0)}
+vb1 bpad1 0 {vdd*bit(1)}
+vb2 bpad2 0 {vdd*bit(2)}
+vb3 bpad3 0 {vdd*bit(3)}
+vb4 bpad4 0 {vdd*bit(4)}
+vb5 bpad5 0 {vdd*bit(5)}
+vb6 bpad6 0 {vdd*bit(6)}
+vb7 bpad7 0 {vdd*bit(7)}
+vb8 bpad8 0 {vdd*bit(8)}
+rb0 bpad0 bin0 50
+rb1 bpad1 bin1 50
+rb2 bpad2 bin2 50
+rb3 bpad3 bin3 50
+rb4 bpad4 bin4 50
+rb5 bpad5 bin5 50
+rb6 bpad6 bin6 50
+rb7 bpad7 bin7 50
+rb8 bpad8 bin8 50
+xbufb0 b0 bin0 vdd 0 sg13g2_buf_2
+xbufb1 b1 bin1 vdd 0 sg13g2_buf_2
+xbufb2 b2 bin2 vdd 0 sg13g2_buf_2
+xbufb3 b3 bin3 vdd 0 sg13g2_buf_2
+xbufb4 b4 bin4 vdd 0 sg13g2_buf_2
+xbufb5 b5 bin5 vdd 0 sg13g2_buf_2
+xbufb6 b6 bin6 vdd 0 sg13g2_buf_2
+xbufb7 b7 bin7 vdd 0 sg13g2_buf_2
+xbufb8 b8 bin8 vdd 0 sg13g2_buf_2
+
+* quiet carriers: host buffer and board coupler idle
+vref refemf 0 0
+rhost refemf refin 10
+vrf rfemf 0 0
+rrf rfemf rfin 25
 
 * front end
 xbias iref en vbn vbp vcm vcmc vdd 0 bias
-xrnrf rfin brf hisel blank 0 0 rangenet
-xrntn tnin btn hisel blank vcm 0 rangenet
+xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
+xrnrf rfm brf hisel blank vcm 0 rangenet
+xrntn tone btn hisel blank vcm 0 rangenet
 xdet brf btn vbn outrf outtn vdd 0 detpair
-
-* the ladder's VCM decoupling, 2 x 5 pF
-xcvcm1 vcm 0 cap_cmim w=58u l=58u
-xcvcm2 vcm 0 cap_cmim w=58u l=58u
 
 * next stage: the S/H of each side, tracking
 vhold holdpad 0 0

@@ -39,7 +39,7 @@ sh         IN OUT HOLD HOLDB VBP VDD VSS
 cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
 preamp     INP INN OUTP OUTN VBP VDD VSS
 latch      INP INN STROBE CMP READY VDD VSS
-phases     PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE GATE VDD VSS
+phases     PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
 =========  =================================================================
 
 Signal conventions
@@ -47,14 +47,13 @@ Signal conventions
 
 * Digital levels are VSS and VDD, driven by kit standard cells.
 * BLANK is high while both driven sides of the coupling caps are clamped, that
-  is outside the detection window. The RF side clamps to VSS (the DC level of
-  RFIN), the tone side to VCM (the DC level of the ladder output).
+  is outside the detection window. Both sides clamp to VCM, the DC level of the
+  ladder output and of the AC-coupled RF path.
 * HOLD is high while the sample-and-holds hold. HOLDB is its complement.
 * AZ is high during auto-zero. AZB is its complement.
 * The ladder legs are static during a comparison. The tone is gated by the window
   clamp of its range net, so BLANK must rise only after HOLD has risen (the
-  detectors must still see both bursts when the S/H open). GATE is not used by
-  the attenuator.
+  detectors must still see both bursts when the S/H open).
 * CMP is high when the RF increment over rest is larger than the tone's, so
   the SAR keeps the trial bit. READY rises once the latch has decided and
   stays high until the latch is reset.

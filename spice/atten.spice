@@ -108,11 +108,17 @@ XMP8 G8 BN8 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.7p as=2.7p pd=21.4u ps=
 XMV8 L8 BN8 VCM VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ same size as the reference switch
 XINV8 BN8 B8 VDD VSS sg13g2_inv_2
 
-* RF series resistor, R' - 25 ohm of the board source
-XRM RFIN RFM VSS rppd w=2u l=4.31u b=0 $ 592 ohm, same units as the ladder so the two track
+* RF coupling and series resistor
+* RFIN is AC-coupled and rests on VCM like the ladder output, so both range net clamps
+* hold their driven nodes at the same DC level and release alike.
+XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 2 x 5.1 pF, 3 ohm in series with 617 ohm
+XCACRF1 RFIN RFC cap_cmim w=58u l=58u
+XRRFB RFC VCM VSS rppd w=0.5u l=38.6u b=0 $ 20 kohm to VCM
+XRM RFC RFM VSS rppd w=2u l=4.31u b=0 $ 592 ohm = R' - 25 ohm of the board, same units as the ladder so the two track
 
 * wire estimates
 CWREFC REFC VSS 30f $ wire estimate
+CWRFC RFC VSS 10f $ wire estimate
 CWTONE TONE VSS 10f $ wire estimate
 CWRFM RFM VSS 10f $ wire estimate, same run as TONE
 CWN0 N0 VSS 3f $ wire estimate

@@ -1,5 +1,5 @@
-* Phase generator: window, hold, strobe, auto-zero and tone gate from PA_EN
-.subckt phases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE GATE VBP VDD VSS
+* Phase generator: window, hold, strobe and auto-zero from PA_EN
+.subckt phases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
 
 * input
 XPA PA PA_EN VDD VSS sg13g2_buf_2
@@ -11,7 +11,7 @@ XPA PA PA_EN VDD VSS sg13g2_buf_2
 * more. Auto-zero ends one buffer delay before the window opens.
 XRAMPSRC RAMP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u ; 8 bias units, 40 uA, sunk by XRAMPCLR between pulses
 XRAMPCLR RAMP PAB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds the ramp within 50 mV of VSS at 40 uA
-XRAMPCAP RAMP VSS cap_cmim w=9.6u l=9.6u ; 0.14 pF: 40 uA reaches VDD/2 in 2 ns
+XRAMPCAP RAMP VSS cap_cmim w=9.2u l=9.2u ; 0.13 pF: 40 uA reaches VDD/2 in 1.9 ns
 CRAMP RAMP VSS 5f ; wire estimate
 XRAMPSENSE RAMPB RAMP VDD VSS sg13g2_inv_4
 XAZEND AZEND RAMPB VDD VSS sg13g2_inv_1
@@ -46,8 +46,4 @@ XBLANK BLANK WIN VDD VSS sg13g2_inv_2
 XAZ AZ AZEND CMP_EN HOLD VDD VSS sg13g2_a21oi_2
 XAZB AZB AZ VDD VSS sg13g2_inv_2
 
-* tone gate: rises with PA, falls two delay cells after it
-XGLATE1 GLATE1 PA VDD VSS sg13g2_dlygate4sd3_1
-XGLATE2 GLATE2 GLATE1 VDD VSS sg13g2_dlygate4sd3_1
-XGATE GATE PA GLATE2 VDD VSS sg13g2_or2_2
 .ends phases

@@ -12,8 +12,9 @@ xmhi SHUNT HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4
 * 30 ohm, a tenth of C_P's reactance at 2.4 GHz
 
 * blanking clamp
-* The clamp holds the driven side at its own DC level, so C_S keeps its rest
-* charge and no carrier phase is trapped at release.
+* REF is VCM on both paths, the DC level of the ladder output and of RFM. The
+* clamp holds the driven side there, so C_S keeps its rest charge and no
+* carrier phase is trapped at release.
 xmbl IN BLGATE REF VSS sg13_lv_nmos w=24u l=0.13u ng=8 ad=2.9p as=3.7p pd=30u ps=40u
 * 30 ohm near 0.35 V, leaves about 5% of the carrier behind 600 ohm
 

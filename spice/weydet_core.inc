@@ -9,8 +9,8 @@ xbias IREF EN VBN VBP VCM VCMC VDD VSS bias
 * tone and RF source resistors
 xatten REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS atten
 
-* range nets, clamped to each driven node's own DC level
-xrange_rf RFM BRF HI BLANK VSS VSS rangenet
+* range nets, both driven nodes clamped to VCM, their common DC level
+xrange_rf RFM BRF HI BLANK VCM VSS rangenet
 xrange_tn TONE BTN HI BLANK VCM VSS rangenet
 
 * detector pair
@@ -26,7 +26,7 @@ xpreamp PIP PIN POP PON VBP VDD VSS preamp
 xlatch LIP LIN STROBE CMP READY VDD VSS latch
 
 * phases
-xphases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE GATE VDD VSS phases
+xphases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * wire estimates between blocks
 cw_brf BRF VSS 2f
@@ -41,7 +41,6 @@ cw_holdb HOLDB VSS 20f
 cw_az AZ VSS 20f
 cw_azb AZB VSS 20f
 cw_strobe STROBE VSS 10f
-cw_gate GATE VSS 5f
 cw_vbn VBN VSS 30f
 cw_vbp VBP VSS 30f
 

@@ -22,7 +22,7 @@ RMARK MARKSOURCE MARKIN 50
 XMARK CMP_EN MARKIN VDD VSS sg13g2_buf_1
 
 * device under test
-XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE GATE VBP VDD VSS phases
+XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * latch as the READY source, inputs 2 mV apart from 1 kohm
 VLP LPSOURCE 0 0.352
@@ -40,14 +40,12 @@ CAZ AZ 0 30f
 CAZB AZB 0 10f
 CBLANK BLANK 0 30f
 CWIN WIN 0 10f
-CGATE GATE 0 100f
 
-* The cold operating point needs a start: the flip-flop loop through READY has
-* no unique DC solution.
-.nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0
+* The operating point at ss_cold fails without a start near the bias levels.
+.nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
 
 .control
-save v(VDD) v(PA_EN) v(CMP_EN) v(WIN) v(BLANK) v(HOLD) v(AZ) v(STROBE) v(READY) v(GATE) v(CMP)
+save v(VDD) v(PA_EN) v(CMP_EN) v(WIN) v(BLANK) v(HOLD) v(AZ) v(STROBE) v(READY) v(CMP)
 tran 20p 480n
 let half = v(VDD)[0] / 2
 
@@ -56,7 +54,6 @@ meas tran t_w_ns trig v(PA_EN) val=$&half rise=4 targ v(WIN) val=$&half rise=1
 meas tran az_end_ns trig v(PA_EN) val=$&half rise=4 targ v(AZ) val=$&half fall=1
 meas tran hold_ns trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half rise=1
 meas tran win_end_ns trig v(PA_EN) val=$&half fall=4 targ v(WIN) val=$&half fall=1
-meas tran gate_end_ns trig v(PA_EN) val=$&half fall=4 targ v(GATE) val=$&half fall=4
 meas tran strobe_ns trig v(PA_EN) val=$&half fall=4 targ v(STROBE) val=$&half rise=1
 meas tran ready_ns trig v(PA_EN) val=$&half fall=4 targ v(READY) val=$&half rise=1
 meas tran ready_high_ns trig v(READY) val=$&half rise=1 targ v(READY) val=$&half fall=1
@@ -77,7 +74,6 @@ let t_w = t_w_ns * 1e9
 let az_end = az_end_ns * 1e9
 let hold_delay = hold_ns * 1e9
 let win_end = win_end_ns * 1e9
-let gate_end = gate_end_ns * 1e9
 let strobe_delay = strobe_ns * 1e9
 let ready_delay = ready_ns * 1e9
 let ready_high = ready_high_ns * 1e9
@@ -89,7 +85,6 @@ echo "t_w_ns = $&t_w"
 echo "az_end_ns = $&az_end"
 echo "hold_ns = $&hold_delay"
 echo "win_end_ns = $&win_end"
-echo "gate_end_ns = $&gate_end"
 echo "strobe_ns = $&strobe_delay"
 echo "ready_ns = $&ready_delay"
 echo "ready_high_ns = $&ready_high"

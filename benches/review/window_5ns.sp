@@ -1,10 +1,12 @@
 * detector pair in 5 ns bursts: window settling and carrier phase at release
-* Ten slots of 100 ns from 20 ns: eight 5 ns bursts with the carrier phase
-* stepped by 45 degrees, one with the tone 5% higher for the slope, and one
-* 50 ns burst for the settled increment. High range, -4 dBm, tone matched.
+* Ten slots of 100 ns from 120 ns: eight 5 ns bursts whose start steps by an
+* eighth of a carrier period, one with the reference 5% higher for the slope,
+* and one 50 ns burst for the settled increment. High range, -4 dBm, code 161.
 .param hi=1
 .param freq=2.4e9
-.param emf={0.16*pwr(10, -4/20)}
+.param code=161
+.param emfrf={0.16*pwr(10, -4/20)}
+.param emfref={0.16*(1+hi)}
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -19,83 +21,104 @@ vhi hipad 0 {hi*vdd}
 rvhi hipad hiin 50
 xbufhi hisel hiin vdd 0 sg13g2_buf_1
 
-* PA model and gated tone envelopes, carrier phase and tone gain per slot
-vrf rfenvelope 0 pwl(
-+ 0n 0 21n 0 22n 1 26n 1 27n 0 121n 0 122n 1 126n 1
-+ 127n 0 221n 0 222n 1 226n 1 227n 0 321n 0 322n 1 326n 1
-+ 327n 0 421n 0 422n 1 426n 1 427n 0 521n 0 522n 1 526n 1
-+ 527n 0 621n 0 622n 1 626n 1 627n 0 721n 0 722n 1 726n 1
-+ 727n 0 821n 0 822n 1 826n 1 827n 0 921n 0 922n 1 971n 1
-+ 972n 0)
-vtone tnenvelope 0 pwl(
-+ 0n 0 20.2n 0 20.3n 1 26n 1 26.1n 0 120.2n 0 120.3n 1 126n 1
-+ 126.1n 0 220.2n 0 220.3n 1 226n 1 226.1n 0 320.2n 0 320.3n 1 326n 1
-+ 326.1n 0 420.2n 0 420.3n 1 426n 1 426.1n 0 520.2n 0 520.3n 1 526n 1
-+ 526.1n 0 620.2n 0 620.3n 1 626n 1 626.1n 0 720.2n 0 720.3n 1 726n 1
-+ 726.1n 0 820.2n 0 820.3n 1 826n 1 826.1n 0 920.2n 0 920.3n 1 971n 1
-+ 971.1n 0)
-vgain tngain 0 pwl(
-+ 0n 1 10n 1 35n 1 110n 1 135n 1 210n 1 235n 1 310n 1
-+ 335n 1 410n 1 435n 1 510n 1 535n 1 610n 1 635n 1 710n 1
-+ 735n 1 810n 1.05 835n 1.05 910n 1 980n 1)
-vphase carrierphase 0 pwl(
-+ 0n 0 10n 0 35n 0 110n 45 135n 45 210n 90 235n 90 310n 135
-+ 335n 135 410n 180 435n 180 510n 225 535n 225 610n 270 635n 270 710n 315
-+ 735n 315 810n 0 835n 0 910n 0 980n 0)
+* code bits through kit buffers
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+vb0 bpad0 0 {vdd*bit(0)}
+vb1 bpad1 0 {vdd*bit(1)}
+vb2 bpad2 0 {vdd*bit(2)}
+vb3 bpad3 0 {vdd*bit(3)}
+vb4 bpad4 0 {vdd*bit(4)}
+vb5 bpad5 0 {vdd*bit(5)}
+vb6 bpad6 0 {vdd*bit(6)}
+vb7 bpad7 0 {vdd*bit(7)}
+vb8 bpad8 0 {vdd*bit(8)}
+rb0 bpad0 bin0 50
+rb1 bpad1 bin1 50
+rb2 bpad2 bin2 50
+rb3 bpad3 bin3 50
+rb4 bpad4 bin4 50
+rb5 bpad5 bin5 50
+rb6 bpad6 bin6 50
+rb7 bpad7 bin7 50
+rb8 bpad8 bin8 50
+xbufb0 b0 bin0 vdd 0 sg13g2_buf_2
+xbufb1 b1 bin1 vdd 0 sg13g2_buf_2
+xbufb2 b2 bin2 vdd 0 sg13g2_buf_2
+xbufb3 b3 bin3 vdd 0 sg13g2_buf_2
+xbufb4 b4 bin4 vdd 0 sg13g2_buf_2
+xbufb5 b5 bin5 vdd 0 sg13g2_buf_2
+xbufb6 b6 bin6 vdd 0 sg13g2_buf_2
+xbufb7 b7 bin7 vdd 0 sg13g2_buf_2
+xbufb8 b8 bin8 vdd 0 sg13g2_buf_2
 
-* window: BLANK falls at PA_EN + 2.5 ns and rises at the fall of PA_EN
+* PA model: the RF follows PA_EN by 1 ns with 1 ns ramps
+vrf rfenvelope 0 pwl(
++ 0.0000n 0 121.0000n 0 122.0000n 1 126.0000n 1 127.0000n 0 221.0521n 0 222.0521n 1 226.0521n 1
++ 227.0521n 0 321.1042n 0 322.1042n 1 326.1042n 1 327.1042n 0 421.1563n 0 422.1562n 1 426.1563n 1
++ 427.1562n 0 521.2083n 0 522.2083n 1 526.2083n 1 527.2083n 0 621.2604n 0 622.2604n 1 626.2604n 1
++ 627.2604n 0 721.3125n 0 722.3125n 1 726.3125n 1 727.3125n 0 821.3646n 0 822.3646n 1 826.3646n 1
++ 827.3646n 0 921.0000n 0 922.0000n 1 926.0000n 1 927.0000n 0 1021.0000n 0 1022.0000n 1 1071.0000n 1
++ 1072.0000n 0)
+
+* window: BLANK falls at PA_EN + 2.5 ns and rises just after HOLD
 vbl blpad 0 pwl(
-+ 0n {vdd} 22.5n {vdd} 22.6n 0 25n 0 25.1n {vdd} 122.5n {vdd} 122.6n 0 125n 0
-+ 125.1n {vdd} 222.5n {vdd} 222.6n 0 225n 0 225.1n {vdd} 322.5n {vdd} 322.6n 0 325n 0
-+ 325.1n {vdd} 422.5n {vdd} 422.6n 0 425n 0 425.1n {vdd} 522.5n {vdd} 522.6n 0 525n 0
-+ 525.1n {vdd} 622.5n {vdd} 622.6n 0 625n 0 625.1n {vdd} 722.5n {vdd} 722.6n 0 725n 0
-+ 725.1n {vdd} 822.5n {vdd} 822.6n 0 825n 0 825.1n {vdd} 922.5n {vdd} 922.6n 0 970n 0
-+ 970.1n {vdd})
++ 0.0000n {vdd} 122.5000n {vdd} 122.6000n 0 125.3500n 0 125.4500n {vdd} 222.5521n {vdd} 222.6521n 0 225.4021n 0
++ 225.5021n {vdd} 322.6042n {vdd} 322.7042n 0 325.4542n 0 325.5542n {vdd} 422.6562n {vdd} 422.7563n 0 425.5063n 0
++ 425.6062n {vdd} 522.7083n {vdd} 522.8083n 0 525.5583n 0 525.6583n {vdd} 622.7604n {vdd} 622.8604n 0 625.6104n 0
++ 625.7104n {vdd} 722.8125n {vdd} 722.9125n 0 725.6625n 0 725.7625n {vdd} 822.8646n {vdd} 822.9646n 0 825.7146n 0
++ 825.8146n {vdd} 922.5000n {vdd} 922.6000n 0 925.3500n 0 925.4500n {vdd} 1022.5000n {vdd} 1022.6000n 0 1070.3500n 0
++ 1070.4500n {vdd})
 rvbl blpad blin 50
 xbufbl blank blin vdd 0 sg13g2_buf_2
 
 * hold from the fall of PA_EN + 0.2 ns for 40 ns
 vhold holdpad 0 pwl(
-+ 0n 0 25.2n 0 25.3n {vdd} 65n {vdd} 65.1n 0 125.2n 0 125.3n {vdd} 165n {vdd}
-+ 165.1n 0 225.2n 0 225.3n {vdd} 265n {vdd} 265.1n 0 325.2n 0 325.3n {vdd} 365n {vdd}
-+ 365.1n 0 425.2n 0 425.3n {vdd} 465n {vdd} 465.1n 0 525.2n 0 525.3n {vdd} 565n {vdd}
-+ 565.1n 0 625.2n 0 625.3n {vdd} 665n {vdd} 665.1n 0 725.2n 0 725.3n {vdd} 765n {vdd}
-+ 765.1n 0 825.2n 0 825.3n {vdd} 865n {vdd} 865.1n 0 970.2n 0 970.3n {vdd} 1010n {vdd}
-+ 1010.1n 0)
++ 0.0000n 0 125.2000n 0 125.3000n {vdd} 165.0000n {vdd} 165.1000n 0 225.2521n 0 225.3521n {vdd} 265.0521n {vdd}
++ 265.1521n 0 325.3042n 0 325.4042n {vdd} 365.1042n {vdd} 365.2042n 0 425.3563n 0 425.4563n {vdd} 465.1562n {vdd}
++ 465.2563n 0 525.4083n 0 525.5083n {vdd} 565.2083n {vdd} 565.3083n 0 625.4604n 0 625.5604n {vdd} 665.2604n {vdd}
++ 665.3604n 0 725.5125n 0 725.6125n {vdd} 765.3125n {vdd} 765.4125n 0 825.5646n 0 825.6646n {vdd} 865.3646n {vdd}
++ 865.4646n 0 925.2000n 0 925.3000n {vdd} 965.0000n {vdd} 965.1000n 0 1070.2000n 0 1070.3000n {vdd} 1110.0000n {vdd}
++ 1110.1000n 0)
 rvhold holdpad holdin 50
 xbufhold hold holdin vdd 0 sg13g2_buf_1
 xinvhold holdb hold vdd 0 sg13g2_inv_1
 
-* RF from 25 ohm plus R_M, tone from the ladder's R_U on VCM, 90 degrees apart
-brf rfemf 0 v = {emf}*v(rfenvelope)*sin(2*pi*{freq}*time + v(carrierphase)*pi/180)
-rrf rfemf rfin 600
-btn tnemf vcm v = {emf}*v(tngain)*v(tnenvelope)*cos(2*pi*{freq}*time + v(carrierphase)*pi/180)
-rtn tnemf tnin 600
+* reference 5% higher for slot 8
+* The step is ramped over exactly one carrier period on a period boundary, so
+* the AC coupling of REFIN takes up no DC shift.
+vgain refgain 0 pwl(
++ 0.0000n 1 910.0000n 1 910.4167n 1.05 935.0000n 1.05 935.4167n 1)
+
+* host reference behind 10 ohm runs throughout, board coupler behind 25 ohm, 90 degrees apart
+bref refemf 0 v = {emfref}*v(refgain)*cos(2*pi*{freq}*time)
+rhost refemf refin 10
+brf rfemf 0 v = {emfrf}*v(rfenvelope)*sin(2*pi*{freq}*time)
+rrf rfemf rfin 25
 
 * front end
 xbias iref en vbn vbp vcm vcmc vdd 0 bias
-xrnrf rfin brf hisel blank 0 0 rangenet
-xrntn tnin btn hisel blank vcm 0 rangenet
+xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
+xrnrf rfm brf hisel blank vcm 0 rangenet
+xrntn tone btn hisel blank vcm 0 rangenet
 xdet brf btn vbn outrf outtn vdd 0 detpair
 xshrf outrf shrf hold holdb vbp vdd 0 sh
 xshtn outtn shtn hold holdb vbp vdd 0 sh
 
-* the ladder's VCM decoupling, 2 x 5 pF
-xcvcm1 vcm 0 cap_cmim w=58u l=58u
-xcvcm2 vcm 0 cap_cmim w=58u l=58u
-
 .control
-save v(shrf) v(shtn) v(outrf) v(outtn) v(brf) v(btn)
-tran 5p 985n 0 10p
+save v(shrf) v(shtn) v(outrf) v(outtn)
+tran 5p 1085n 0 10p
 
 * increments over rest, rest 1 ns before PA_EN, held 3 ns after its fall
 let incrf = vector(10)
 let inctn = vector(10)
+let detrf = vector(10)
+let dettn = vector(10)
 let on = vector(10)
 let on = 0*on + 5e-9
 let on[9] = 50e-9
+compose shift values 0.000000e+00 5.208333e-11 1.041667e-10 1.562500e-10 2.083333e-10 2.604167e-10 3.125000e-10 3.645833e-10 0.000000e+00 0.000000e+00
 foreach k 0 1 2 3 4 5 6 7 8 9
-  let start = 20e-9 + $k*100e-9
+  let start = 120e-9 + $k*100e-9 + shift[$k]
   let before = start - 1e-9
   let after = start + on[$k] + 3e-9
   meas tran restrf find v(shrf) at=$&before
@@ -104,6 +127,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   meas tran heldtn find v(shtn) at=$&after
   let incrf[$k] = heldrf - restrf
   let inctn[$k] = heldtn - resttn
+  let restfrom = before - 1/2.4e9
+  let holdat = start + on[$k] + 0.2e-9
+  let holdfrom = holdat - 1/2.4e9
+  meas tran baserf avg v(outrf) from=$&restfrom to=$&before
+  meas tran basetn avg v(outtn) from=$&restfrom to=$&before
+  meas tran peakrf avg v(outrf) from=$&holdfrom to=$&holdat
+  meas tran peaktn avg v(outtn) from=$&holdfrom to=$&holdat
+  let detrf[$k] = peakrf - baserf
+  let dettn[$k] = peaktn - basetn
 end
 
 * increment per unit of relative amplitude, from the 5% tone step
@@ -117,6 +149,14 @@ let heldshare_rf_db = 20*log10(incrf[0]/incrf[9])
 let heldshare_tn_db = 20*log10(inctn[0]/inctn[9])
 let shortfall_pct = 100*(incrf[9] - incrf[0])/perunit
 let shortfall_db = 20*log10(1 - shortfall_pct/100)
+let shortfall_tn_pct = 100*(inctn[9] - inctn[0])/perunit
+
+* detector outputs alone, one carrier period before the hold
+let detperunit = (dettn[8] - dettn[0])/0.05
+let detshare_rf = 100*detrf[0]/detrf[9]
+let detshare_tn = 100*dettn[0]/dettn[9]
+let detshortfall_pct = 100*(detrf[9] - detrf[0])/detperunit
+let detshortfall_tn_pct = 100*(dettn[9] - dettn[0])/detperunit
 
 * (b) RF minus tone over the release phase, input-referred
 let difference = 100*(incrf - inctn)/perunit
@@ -138,12 +178,16 @@ echo "held_share_rf_db = $&heldshare_rf_db"
 echo "held_share_tn_db = $&heldshare_tn_db"
 echo "shortfall_input_pct = $&shortfall_pct"
 echo "shortfall_input_db = $&shortfall_db"
+echo "shortfall_input_tn_pct = $&shortfall_tn_pct"
+echo "detector_share_rf_pct = $&detshare_rf"
+echo "detector_share_tn_pct = $&detshare_tn"
+echo "detector_shortfall_input_pct = $&detshortfall_pct"
+echo "detector_shortfall_input_tn_pct = $&detshortfall_tn_pct"
 echo "phase_spread_pct = $&spread_pct"
 echo "long_difference_pct = $&long_difference_pct"
 foreach k 0 1 2 3 4 5 6 7
   let phase_difference = difference[$k]
   echo "difference_pct_$k = $&phase_difference"
 end
-wrdata window.txt v(shrf) v(shtn) v(outrf) v(outtn) v(brf) v(btn)
 .endc
 .end
