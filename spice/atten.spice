@@ -2,15 +2,11 @@
 .subckt atten REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS
 
 * reference coupling and bias
-XCAC0 REFIN REFC cap_cmim w=58u l=58u $ 8 x 5.1 pF: 41 pF against 0.6 pF of switch junctions on REFC, a 1.4% divider
+XCAC0 REFIN REFC cap_cmim w=58u l=58u $ 4 x 5.1 pF: 20 pF, the wake time allows no more behind VCM
 XCAC1 REFIN REFC cap_cmim w=58u l=58u
 XCAC2 REFIN REFC cap_cmim w=58u l=58u
 XCAC3 REFIN REFC cap_cmim w=58u l=58u
-XCAC4 REFIN REFC cap_cmim w=58u l=58u
-XCAC5 REFIN REFC cap_cmim w=58u l=58u
-XCAC6 REFIN REFC cap_cmim w=58u l=58u
-XCAC7 REFIN REFC cap_cmim w=58u l=58u
-XRREF REFC VCM VSS rppd w=0.5u l=38.6u b=0 $ 20 kohm holds REFC at VCM while every leg is off
+XRREF REFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm holds REFC at VCM while every leg is off, and charges 41 pF within the wake time
 XCDEC0 VCM VSS cap_cmim w=58u l=58u $ local VCM decoupling, legs return 2.4 GHz current here
 XCDEC1 VCM VSS cap_cmim w=58u l=58u
 
@@ -111,9 +107,8 @@ XINV8 BN8 B8 VDD VSS sg13g2_inv_2
 * RF coupling and series resistor
 * RFIN is AC-coupled and rests on VCM like the ladder output, so both range net clamps
 * hold their driven nodes at the same DC level and release alike.
-XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 2 x 5.1 pF, 3 ohm in series with 617 ohm
-XCACRF1 RFIN RFC cap_cmim w=58u l=58u
-XRRFB RFC VCM VSS rppd w=0.5u l=38.6u b=0 $ 20 kohm to VCM
+XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 5.1 pF, 13 ohm in series with 617 ohm, 0.02% at 2.4 GHz
+XRRFB RFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm to VCM, 50 ns with the coupling cap
 XRM RFC RFM VSS rppd w=2u l=4.31u b=0 $ 592 ohm = R' - 25 ohm of the board, same units as the ladder so the two track
 
 * wire estimates

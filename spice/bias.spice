@@ -27,13 +27,13 @@ xmpc0 VBP VBPC PS0 VDD sg13_lv_pmos w=16u l=2u ng=4 ad=3.84p as=3.84p pd=32.96u 
 xmp0 PS0 VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ad=3.84p as=3.84p pd=32.96u ps=32.96u
 * four units, 20 uA
 
-* VCM: 30 uA into 11.7 kohm
-xmp1 PS1 VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=6 ad=5.76p as=5.76p pd=48.96u ps=48.96u
-* six units, 30 uA, so VCM settles behind the ladder's own decoupling
-xmpc1 VCM VBPC PS1 VDD sg13_lv_pmos w=24u l=2u ng=6 ad=5.76p as=5.76p pd=48.96u ps=48.96u
-* six units, cascode
-xrcm VCM VSS VSS rppd w=1u l=45u b=0
-* 11.7 kohm, 0.35 V at 30 uA
+* VCM: 60 uA into 5.8 kohm
+xmp1 PS1 VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=12 ad=11.52p as=11.52p pd=97.92u ps=97.92u
+* twelve units, 60 uA, so VCM and the coupling caps behind it settle within the wake time
+xmpc1 VCM VBPC PS1 VDD sg13_lv_pmos w=48u l=2u ng=12 ad=11.52p as=11.52p pd=97.92u ps=97.92u
+* twelve units, cascode
+xrcm VCM VSS VSS rppd w=1u l=22.4u b=0
+* 5.8 kohm, 0.35 V at 60 uA
 xccm VCM VSS cap_cmim w=45u l=45u
 * 3 pF here, the ladder adds 10 pF at its legs
 

@@ -50,15 +50,15 @@ tran 20p 480n
 let half = v(VDD)[0] / 2
 
 * marked pulse: every edge measured from the falling or rising edge of PA_EN
-meas tran t_w_ns trig v(PA_EN) val=$&half rise=4 targ v(WIN) val=$&half rise=1
-meas tran az_end_ns trig v(PA_EN) val=$&half rise=4 targ v(AZ) val=$&half fall=1
-meas tran hold_ns trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half rise=1
-meas tran win_end_ns trig v(PA_EN) val=$&half fall=4 targ v(WIN) val=$&half fall=1
-meas tran strobe_ns trig v(PA_EN) val=$&half fall=4 targ v(STROBE) val=$&half rise=1
-meas tran ready_ns trig v(PA_EN) val=$&half fall=4 targ v(READY) val=$&half rise=1
-meas tran ready_high_ns trig v(READY) val=$&half rise=1 targ v(READY) val=$&half fall=1
-meas tran hold_end_ns trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half fall=1
-meas tran az_on_ns trig v(PA_EN) val=$&half fall=4 targ v(AZ) val=$&half rise=1
+meas tran t_w_s trig v(PA_EN) val=$&half rise=4 targ v(WIN) val=$&half rise=1
+meas tran az_end_s trig v(PA_EN) val=$&half rise=4 targ v(AZ) val=$&half fall=1
+meas tran hold_s trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half rise=1
+meas tran win_end_s trig v(PA_EN) val=$&half fall=4 targ v(WIN) val=$&half fall=1
+meas tran strobe_s trig v(PA_EN) val=$&half fall=4 targ v(STROBE) val=$&half rise=1
+meas tran ready_s trig v(PA_EN) val=$&half fall=4 targ v(READY) val=$&half rise=1
+meas tran ready_high_s trig v(READY) val=$&half rise=1 targ v(READY) val=$&half fall=1
+meas tran hold_end_s trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half fall=1
+meas tran az_on_s trig v(PA_EN) val=$&half fall=4 targ v(AZ) val=$&half rise=1
 meas tran cmp_v find v(CMP) at=420n
 
 * unmarked pulses: peak of each phase outside the marked pulse
@@ -69,18 +69,18 @@ meas tran az_unmarked min v(AZ) from=5n to=300n
 meas tran win_after max v(WIN) from=400n to=480n
 meas tran az_after min v(AZ) from=400n to=480n
 
-let window_5ns = (5n + hold_ns - t_w_ns) * 1e9
-let t_w = t_w_ns * 1e9
-let az_end = az_end_ns * 1e9
-let hold_delay = hold_ns * 1e9
-let win_end = win_end_ns * 1e9
-let strobe_delay = strobe_ns * 1e9
-let ready_delay = ready_ns * 1e9
-let ready_high = ready_high_ns * 1e9
-let hold_end = hold_end_ns * 1e9
-let az_on = az_on_ns * 1e9
+let window_5ns = (5n + hold_s - t_w_s) * 1e9
+let t_w = t_w_s * 1e9
+let az_end = az_end_s * 1e9
+let hold_delay = hold_s * 1e9
+let win_end = win_end_s * 1e9
+let strobe_delay = strobe_s * 1e9
+let ready_delay = ready_s * 1e9
+let ready_high = ready_high_s * 1e9
+let hold_end = hold_end_s * 1e9
+let az_on = az_on_s * 1e9
 * AZ ahead of the next window if the next pulse were marked too (50% duty)
-let az_before_window = (50n - az_on_ns + az_end_ns) * 1e9
+let az_before_window = (50n - az_on_s + az_end_s) * 1e9
 echo "t_w_ns = $&t_w"
 echo "az_end_ns = $&az_end"
 echo "hold_ns = $&hold_delay"

@@ -13,11 +13,12 @@ XENABLE EN ENIN VDD VSS sg13g2_buf_1
 XBIAS IREF EN VBN VBP VCM VCMC VDD VSS bias
 
 * detector outputs
-* Rest at 0.54 V (the ff_hot level), a step of 110 mV or 55 mV within 1 ns
-* from 10 ns, when the window opens. A charging detector pulls up hard, so the
+* Rest at 0.54 V (the ff_hot level), a step of 110 mV or 55 mV
+* from 10 ns, when the window opens, in 0.1 ns so that the follower and not the
+* source sets the slope. A charging detector pulls up hard, so the
 * source is 200 ohm here.
-VBIG BIGSOURCE 0 pwl(0 0.54 10n 0.54 11n 0.65)
-VSMALL SMALLSOURCE 0 pwl(0 0.54 10n 0.54 11n 0.595)
+VBIG BIGSOURCE 0 pwl(0 0.54 10n 0.54 10.1n 0.65)
+VSMALL SMALLSOURCE 0 pwl(0 0.54 10n 0.54 10.1n 0.595)
 RBIG BIGSOURCE BIG 200
 RSMALL SMALLSOURCE SMALL 200
 CBIG BIG 0 0.5p
