@@ -22,17 +22,17 @@ Findings of the first review
      - One npn13G2 per side has a static offset of 3.7 mV sigma (10% area draw), 16 mV 3-sigma at the input
      - breaks detector_mismatch
      - The comparator auto-zeros on both S/H outputs at rest and compares increments. detector_mismatch measures the increment's mismatch and prints static_mv beside it
-     - detector_mismatch, 50 samples at tt (schematic): RESULT_DET
+     - detector_mismatch, 50 samples at tt (schematic): 3-sigma 0.22 to 1.05 mV against 1.5 mV (mean 0.64, sigma 0.14), static_mv sigma 3.9 mV; met
    * - 2
      - A slow detector holds a quarter of its value in a 5 ns burst, and the RF starts later than the tone
      - breaks model_error
      - C_H 0.5 pF and I_E 15 uA (tau under 1.1 ns at 85 C), a follower before each S/H, one common window from PA_EN + 2.5 ns
-     - benches/review/window_5ns.sp at tt (schematic): RESULT_WIN
+     - benches/review/window_5ns.sp at tt (schematic): a 5 ns burst holds 58% (RF) and 50% (tone) of a settled burst at the S/H, 87% and 81% at the detectors; the S/H track time constant dominates. Open, it feeds model_error, which is not built
    * - 3
      - C_SH hands back part of the previous trial at 50% duty
      - margin risk
      - The S/H returns to rest before each auto-zero, and the follower isolates C_H from C_SH
-     - conversion decks (ten trials at 50% duty): RESULT_CONV
+     - conversion decks (ten trials at 50% duty): codes 171 to 173 for 161 and 341 to 343 for 323 at tt and ff_hot, no MSB flip. The 6% excess matches the tone's shortfall, so carry-over is not separated from it yet
    * - 4
      - The worst point is 43 mV at the base, not 50 mV
      - likely breaks model_error
@@ -42,12 +42,12 @@ Findings of the first review
      - An on-chip 50 ohm termination moves the RF level by +0.37 and -0.42 dB over corners
      - likely breaks conversion_corners
      - RFIN is high impedance, R_M = R' - 25 ohm is rppd like the ladder
-     - conversion_corners at ss_cold and ff_hot: RESULT_CORNERS
+     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt; ss_cold finds no operating point, so the row is open
    * - 6
      - Output offset storage leaves latch offset over preamp gain, so 0.5 mV fails in the worst of 30
      - likely breaks comparator_offset
      - Two preamp stages, gain 16 or more at ff_hot, auto-zero at least 10 ns
-     - comparator_offset, 30 samples at tt (schematic): RESULT_CMP
+     - comparator_offset, 30 samples at tt (schematic): worst 1.45 mV, sigma 0.61 mV over the 23 samples that ran; 7 samples found no operating point. Missed, open
    * - 7
      - A one-pulse ambiguity of the rate count near every divider boundary
      - breaks control_sar_clock_min or max
@@ -62,22 +62,22 @@ Findings of the first review
      - A mid-rail transmission gate has a dead band at ss, 1.14 V and -40 C
      - likely breaks the high range at ss_cold
      - The plan's NMOS-dominant switches were not enough (see below). The reference switches are bootstrapped from their own leg nodes
-     - benches/review/atten_ladder.sp: RESULT_LADDER
+     - benches/review/atten_ladder.sp: bootstrapped switch 35 to 112 ohm at ss_cold against 3.3 kohm for the plain gate (benches/review/atten_switch.sp); ladder error at code 161 -1.0% at tt (atten_ladder)
    * - 10
      - REFIN loading by the ladder costs about 1.5% at code 161
      - margin risk
      - Booked as its own term. The coupling cap is 41 pF, against 0.6 pF of switch junctions on REFC
-     - benches/review/atten_ladder.sp: RESULT_REFIN
+     - benches/review/atten_ladder.sp: REFIN loss 1.5% at code 0 and 3.6% at code 161 at tt, more than the 1.5% booked (atten_ladder); open, see doc/failures/reference_divider.rst
    * - 11
      - Droop arithmetic slip
      - arithmetic
      - Leakage under 50 pA on 1 pF
-     - droop at 85 C: RESULT_DROOP
+     - droop at 85 C: 0.03 to 0.27 mV over 20 us at 85 C, ff_hot worst; met
    * - 12
      - Long 2.4 GHz transients put CI's time at risk
      - margin risk
      - Decks save only what they measure, the logic runs in d_cosim
-     - CPU time of each bench in the README: RESULT_CPU
+     - CPU time of each bench in the README: one conversion takes 1250 to 1320 s; the whole sign-off 39 minutes on 7 cores (README)
 
 Cases of the second review
 --------------------------
@@ -95,19 +95,19 @@ Cases of the second review
      - A blanking switch at the base traps the carrier's phase on C_S, up to 27% of amplitude after a 2.5 ns window
      - breaks detection of 5 ns bursts
      - The clamp sits on the driven side of C_S, at that node's own DC level (VSS on the RF side, VCM on the tone side), so C_S keeps its rest charge. The tone is gated by the same clamp
-     - benches/review/window_5ns.sp, carrier phase swept at release: RESULT_PHASE
+     - benches/review/window_5ns.sp, carrier phase swept at release: spread of the RF-minus-tone difference over 8 release phases 4.8% of amplitude at tt, against the 1.9% ripple share of the budget. Open, it feeds model_error
    * - 2
      - The S/H followers slew at 20 mV/ns, so strong 5 ns bursts all look equal
      - breaks model_error
      - Each follower carries about 170 uA, at least 150 mV/ns into its load
-     - benches/review/sh_slew.sp at ff_hot: RESULT_SLEW
+     - benches/review/sh_slew.sp at ff_hot: 222 mV/ns at tt, 324 mV/ns at ff_hot, 133 mV/ns at ss_cold (own row review_follower_slew, missed at ss_cold, open)
    * - 3
      - With TEST_DIV1 a conversion from sleep ends before the core has woken
      - wrong code with ERR low
      - CMP_EN stays low until the second CLK50K edge after EN rises, in both modes
-     - tests/cases/cosim_smoke.sp (CMP_EN at the first PA_EN fall after the second edge); the conversion deck supplies two quick edges: RESULT_WAKE
+     - tests/cases/cosim_smoke.sp (CMP_EN at the first PA_EN fall after the second edge); the conversion deck supplies two quick edges: CMP_EN rises at 50.3 ns, the first PA_EN fall after the CLK50K edges at 5 and 15 ns; the RTL holds it low until the second edge in both modes
    * - 4
      - With a divider above 1, an unmarked pulse starts a hold that no comparison ends
      - wrong bits
      - WIN, HOLD, STROBE and AZ act only for the pulse marked by CMP_EN
-     - benches/review/phases_div4.sp: RESULT_DIV4
+     - benches/review/phases_div4.sp: no WIN, HOLD or STROBE above 2 mV and AZ above 1.12 V on unmarked pulses at tt and ff_hot (own rows review_unmarked_*); ss_cold finds no operating point, open

@@ -25,6 +25,7 @@ module weydet_ctrl_cosim (
 );
 
   logic       reset_n = 1'b1;
+  logic       pins_live = 1'b0;
   logic       powered = 1'b0;
   logic       rst_n;
   logic       start;
@@ -34,15 +35,20 @@ module weydet_ctrl_cosim (
 
   // Power-on sequence
   // The reset edge comes 1 ps after time zero, because a zero-delay edge can reach a process
-  // of the control before it waits on its event control. START is let through only after
-  // the reset, so a START pin that is already high counts as an edge that came before the run.
+  // of the control before it waits on its event control. The RST_N pin is ignored until then,
+  // since a pin that is low from the start gives no edge, and the registers would stay unknown.
+  // START is let through only after the reset, so a START pin that is already high counts as
+  // an edge that came before the run.
   initial begin
     #1ps reset_n = 1'b0;
-    #1ps reset_n = 1'b1;
+    #1ps begin
+      reset_n = 1'b1;
+      pins_live = 1'b1;
+    end
     #1ps powered = 1'b1;
   end
 
-  assign rst_n = reset_n && (pins[3] !== 1'b0);
+  assign rst_n = reset_n && (!pins_live || pins[3] !== 1'b0);
   assign start = powered && (pins[2] === 1'b1);
 
   weydet_ctrl control (

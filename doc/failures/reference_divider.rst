@@ -7,11 +7,18 @@ What failed
   R_U of 600 ohm and of 1.2 kohm gave the same loss).
 
 Cause
-  The 20 pF coupling capacitor forms a divider with the 0.6 pF of switch
-  junctions on the reference node, and the host's 10 ohm adds the ladder's
-  conductance on top.
+  The coupling capacitor forms a divider with the 0.6 pF of switch junctions
+  on the reference node, and the host's 10 ohm adds the ladder's conductance
+  on top.
+
+First fix, and what it broke
+  41 pF of coupling brought the divider to 1.4%. The wake bench then missed
+  2 us at every corner (3.1 to 3.2 us, benches/wake.sp), because VCM, a
+  current into a resistor, has to charge every coupling capacitor through its
+  bias resistor from sleep.
 
 Fix
-  41 pF of coupling (eight 5.1 pF cmim units). The loss at code 161 is now
-  2.7%, of which 1.4% is the capacitive divider. What is left is booked as
-  the REFIN loading term of the error budget.
+  The reference coupling stays at 20 pF and the RF coupling is 5.1 pF, both
+  biased from VCM through 5 kohm, and VCM runs at 60 uA into 5.8 kohm. wake is
+  1.53, 1.79 and 1.29 us at tt, ss_cold and ff_hot. The divider loss is
+  booked in the REFIN loading term of the budget.

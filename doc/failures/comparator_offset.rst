@@ -1,0 +1,19 @@
+Comparator offset after auto-zero
+=================================
+
+What failed
+  comparator_offset at tt over 30 mismatch samples: worst 1.45 mV and sigma
+  0.61 mV in the 23 samples that ran, against 0.5 mV in every sample. Seven
+  samples found no operating point. The nominal run gives -0.05 mV, so the
+  auto-zero works without mismatch.
+
+Cause
+  Not yet found. The residual is six times the planned 0.1 mV sigma, so
+  something that the auto-zero does not see is mismatched: candidates are the
+  S/H hold pedestal (its switches open after auto-zero has ended), the
+  comparator's response to the 70 mV common-mode step, and the injection of
+  the auto-zero switches.
+
+Status
+  Open, first attempt recorded here. The row stays in signoff/pending with
+  its figure.

@@ -24,7 +24,28 @@ P = 20 log10((CODE + 0.5) / 512 x V_FS / 160 mV) dBm, with V_FS = 160 mV in the 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/weydet.toml` on schematic transistors
+(no layout is drawn yet), copied from its spec/table.md. The conversion rows run the whole
+circuit, every analog block as transistors and the control in d_cosim. The model rows, the
+control rows, the logic bench and the flow are not built yet and stand in `signoff/pending`.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| conversion_low_tt | within 0.8 dB | -0.01 to +0.50 dB | tt, -10 and 0 dBm, low range | met (schematic) |
+| conversion_high_tt | within 0.8 dB | +0.01 dB | tt, +6 dBm, high range | met (schematic) |
+| conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot | -4 dBm, both ranges | open: ss_cold does not reach an operating point |
+| power | at most 1.6 mW | 1.04 mW | tt, +6 dBm, high range | met (schematic) |
+| detector_mismatch | 3-sigma within 1.5 mV | 0.22 to 1.05 mV (mean 0.64, sigma 0.14) | tt, 50 samples | met (schematic, not the drawn pair) |
+| comparator_offset | within 0.5 mV, every sample | worst 1.45 mV, sigma 0.61 mV in 23 samples | tt, 30 samples | open: missed, and 7 samples found no operating point |
+| wake | at most 2 us | 1.29 to 1.79 us | ss_cold worst | met (schematic) |
+| droop | within 1 mV | 0.03 to 0.27 mV | ff_hot worst | met (schematic) |
+| base_headroom | at most 0.15 V | -0.02 to 0.034 V | 1.14 V, -40 C | met (schematic) |
+| base_swing | at most 160 mV | 94 to 126 mV | 1.14 V, -40 C | met (schematic) |
+| sleep_current (stretch) | at most 1 uA | 85 uA at tt and 85 C | | missed, gates nothing |
+
+The conversion reads high by about 0.5 dB at -4 and -10 dBm. Most of it is the tone arriving
+4.5% low at code 161: 3.6% is lost on the reference node to the host's 10 ohm and the coupling
+capacitor, and about 1% in the ladder's switches (benches/review/atten_ladder.sp at tt).
 
 ## Setting up and running
 
@@ -52,7 +73,24 @@ that failed is on the list in `signoff/pending`, which CI prints.
 
 ## Benches
 
-BENCH_TABLE
+Each bench is a plain ngspice deck in benches/, run by signoff at every corner its row names.
+Times are wall-clock seconds of one run on one core of this machine, with seven runs side by
+side.
+
+| Bench | What it runs | Figures | Time of one run |
+|---|---|---|---|
+| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1.12 us of 2.4 GHz | err_db, p_mw, code | 1250 to 1320 s |
+| detector_mismatch | bias, attenuator, range nets, detector pair, S/H loads | offset_mv, static_mv | 23 to 29 s |
+| comparator_offset | bias, two S/H, comparator network, preamp, latch, phases; 31 comparisons | offset_mv | up to 233 s |
+| wake | bias, attenuator, range nets, detector pair, S/H loads, from sleep | settle_us | 6 s |
+| droop | two S/H with the comparator as load, 20 us of hold | droop_mv | 3 s |
+| headroom | bias, attenuator, range nets, detector pair at the top of each range | vbc_v, base_mv | 22 s |
+| sleep | the whole IP held in reset | i_ua | about 60 s |
+| sh_slew, phases_div4 | review cases kept as rows of our own | slew_mv_ns, t_w_ns and unmarked-pulse levels | 7 and 56 s |
+
+The whole `signoff run` took 39 minutes on 7 cores, most of it in the nine conversions.
+Review decks that no row uses (atten_switch, atten_ladder, window_5ns) run with
+`signoff sim signoff/weydet.toml BENCH --corner tt`.
 
 ## Layout of the repository
 
