@@ -40,7 +40,7 @@ XSHRF OUTRF SHRF HOLD HOLDB VBP VDD VSS sh
 XSHTN OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
 XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
 XPREAMP PIP PIN POP PON VBP VDD VSS preamp
-XLATCH LIP LIN STROBE CMP READY VDD VSS latch
+XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
 XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * loads: base blanking switches and the ladder gate
@@ -51,7 +51,6 @@ CCMP CMP 0 10f
 * The operating point at ss_cold fails ('trouble with node iref') unless every
 * node has a 1 Gohm shunt. That leaks about 6 uV from each hold node in the
 * 15 ns from hold to decision, alike on both sides.
-.options rshunt=1e9
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
 
 .control

@@ -38,7 +38,7 @@ XSHRF OUTRF SHRF HOLD HOLDB VBP VDD VSS sh
 XSHTN OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
 XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
 XPREAMP PIP PIN POP PON VBP VDD VSS preamp
-XLATCH LIP LIN STROBE CMP READY VDD VSS latch
+XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
 
 .nodeset v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
 

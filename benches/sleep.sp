@@ -44,10 +44,6 @@ xloadr ncr err vdd 0 sg13g2_inv_1
 .meas tran vbn_v find v(xdut.xcore.vbn) at=2.5u
 .meas tran vbp_v find v(xdut.xcore.vbp) at=2.5u
 
-* The output latch holds the last decision. Start it resolved, as it is after any
-* conversion, since the operating point would otherwise sit at its balance point.
-.nodeset v(xdut.xcore.xlatch.high)=0 v(xdut.xcore.xlatch.low)={vdd}
-
 .tran 1n 3u 0 10n
 
 * Quiet window before the CLK50K edge at 1 us and after it has settled again.

@@ -38,7 +38,7 @@ atten      REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS
 sh         IN OUT HOLD HOLDB VBP VDD VSS
 cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
 preamp     INP INN OUTP OUTN VBP VDD VSS
-latch      INP INN STROBE CMP READY VDD VSS
+latch      INP INN STROBE EN CMP READY VDD VSS
 phases     PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
 =========  =================================================================
 

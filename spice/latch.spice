@@ -1,5 +1,5 @@
 * Regenerative latch with PMOS inputs, reset low, and a NAND output latch
-.subckt latch INP INN STROBE CMP READY VDD VSS
+.subckt latch INP INN STROBE EN CMP READY VDD VSS
 
 * clock
 XCLOCK STROBEB STROBE VDD VSS sg13g2_inv_2
@@ -21,11 +21,12 @@ XRESETDP DECP STROBEB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.6
 
 * output latch
 * DECP rises when INP is larger. Both inverters sit high in reset, so the
-* NAND latch holds CMP until the next decision.
+* NAND latch holds CMP until the next decision. EN low clears it, since a latch
+* left balanced at power-up would hold every gate behind it between levels.
 XSETB SETB DECP VDD VSS sg13g2_inv_1
 XCLEARB CLEARB DECN VDD VSS sg13g2_inv_1
 XHIGH HIGH SETB LOW VDD VSS sg13g2_nand2_1
-XLOW LOW CLEARB HIGH VDD VSS sg13g2_nand2_1
+XLOW LOW CLEARB HIGH EN VDD VSS sg13g2_nand3_1
 XCMP CMP HIGH VDD VSS sg13g2_buf_2
 XDECIDED DECIDED SETB CLEARB VDD VSS sg13g2_nand2_1
 XREADY READY DECIDED VDD VSS sg13g2_buf_2

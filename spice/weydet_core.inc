@@ -23,7 +23,7 @@ xsh_tn OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
 * comparator
 xcmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
 xpreamp PIP PIN POP PON VBP VDD VSS preamp
-xlatch LIP LIN STROBE CMP READY VDD VSS latch
+xlatch LIP LIN STROBE EN CMP READY VDD VSS latch
 
 * phases
 xphases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases

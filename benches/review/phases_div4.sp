@@ -31,7 +31,7 @@ RLP LPSOURCE LATCHP 1k
 RLN LNSOURCE LATCHN 1k
 CLP LATCHP 0 0.25p
 CLN LATCHN 0 0.25p
-XLATCH LATCHP LATCHN STROBE CMP READY VDD VSS latch
+XLATCH LATCHP LATCHN STROBE EN CMP READY VDD VSS latch
 
 * loads: two sample-and-hold switches, the comparator clamps, two base blanking switches and the ladder gate
 CHOLD HOLD 0 30f

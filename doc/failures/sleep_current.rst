@@ -1,16 +1,16 @@
-Sleep current at 85 C
-=====================
+Sleep current from a balanced output latch
+==========================================
 
 What failed
-  With the control's outputs defined (see cosim_reset_pin_low.rst), the
-  sleep bench gives 37 nA at 27 C but 85 uA at 85 C at typical, against the
-  stretch row's 1 uA.
+  With the control's outputs defined (see cosim_reset_pin_low.rst), the sleep
+  bench still gave 85 uA at 85 C at typical (37 nA at 27 C).
 
 Cause
-  Not yet found. The bias lines are off (VBN at 4 mV, VBP at VDD), so it is
-  not a bias branch. The rise with temperature points at a leakage path, or
-  a node that drifts with leakage until a kit gate input sits between its
-  levels.
+  The comparator's NAND output latch found its operating point at the
+  balance point, both outputs at 0.61 V, and the kit gates behind it
+  conducted from VDD to VSS. Nothing in sleep forced it either way.
 
-Status
-  Open. The row is a stretch row and gates nothing.
+Fix
+  EN is a third input of the latch's lower NAND, so EN low clears the latch
+  and CMP is 0 in sleep. sleep now gives 0.18 uA at tt and 0.91 uA at ff_hot,
+  both at 85 C, within the stretch row's 1 uA.
