@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 FREQUENCY = 2.4e9
 COLUMNS = ("outrf", "outtn", "brf", "btn")
 
@@ -17,15 +19,7 @@ SECOND = (45e-9, 50e-9)
 
 def load(path):
     """Read a wrdata file of the four vectors into (time, {name: values})."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(COLUMNS) or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns and at least 100 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+    return wrdata.load(path, COLUMNS, 100)
 
 
 def select(time, values, span):

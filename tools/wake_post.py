@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import wrdata
+
 NODES = ("vbn", "vbp", "vcm", "vcmc", "outrf", "outtn")
 ENABLE = 100e-9
 TOLERANCE = 0.01
@@ -15,17 +17,10 @@ FINAL_SPAN = 200e-9
 
 def load(path):
     """Read a wrdata file of the six nodes into (time, {node: values})."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(NODES) or data.shape[0] < 20:
-        raise ValueError(f"{path}: expected {2 * len(NODES)} columns and at least 20 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
+    time, values = wrdata.load(path, NODES, 20)
     if time[-1] < ENABLE + 2 * FINAL_SPAN:
         raise ValueError(f"{path}: the record ends at {time[-1]:g} s, too soon after enable")
-    return time, {node: data[:, 2 * index + 1] for index, node in enumerate(NODES)}
+    return time, values
 
 
 def settle_time(time, values, tolerance=TOLERANCE):
