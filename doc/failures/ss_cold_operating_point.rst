@@ -1,12 +1,23 @@
-Operating point of the comparator bench at ss_cold
-==================================================
+Operating points that did not converge
+======================================
 
 What failed
-  comparator_offset at ss_cold stopped in the operating point with
-  "trouble with node iref". Node sets on the bias nets helped in the phases
-  bench but not here, and neither gmin nor iteration limits helped.
+  The conversion deck at ss_cold, phases_div4 at ss_cold and seven of the 30
+  mismatch samples of comparator_offset at tt stopped in the operating point
+  ("timestep too small", every node NaN). Node sets on the bias, gmin,
+  iteration limits and a shunt on every node did not help. Taking out any one
+  of the detector pair, the second preamp stage, the phases or the attenuator
+  let the conversion converge, so no single block was at fault alone.
 
-Workaround
-  The deck sets rshunt to 1 Gohm, which leaks about 6 uV onto each hold node,
-  the same on both sides. The bias block alone converges at ss_cold, so the
-  cause is not yet known. It stays open.
+Cause
+  The comparator's NAND output latch has a balanced solution in DC, with both
+  outputs near 0.6 V, and the Newton search fell towards it. The comparator
+  deck's own shunt of 1 Gohm on every node (an earlier workaround) made things
+  worse once that was mended.
+
+Fix
+  EN clears the output latch (a third input on its lower NAND), so the latch
+  has one DC solution while the IP is off and its gates are never left between
+  levels. The shunt is gone from the comparator deck. phases_div4 at ss_cold,
+  the conversion at ss_cold and the nominal comparator_offset at tt now reach
+  their operating points.
