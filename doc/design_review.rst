@@ -42,12 +42,12 @@ Findings of the first review
      - An on-chip 50 ohm termination moves the RF level by +0.37 and -0.42 dB over corners
      - likely breaks conversion_corners
      - RFIN is high impedance, R_M = R' - 25 ohm is rppd like the ladder
-     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt; ss_cold finds no operating point, so the row is open
+     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt, +0.92 dB at ss_cold in the high range; missed at ss_cold, open
    * - 6
      - Output offset storage leaves latch offset over preamp gain, so 0.5 mV fails in the worst of 30
      - likely breaks comparator_offset
      - Two preamp stages, gain 16 or more at ff_hot, auto-zero at least 10 ns
-     - comparator_offset, 30 samples at tt (schematic): worst 1.45 mV, sigma 0.61 mV over the 23 samples that ran; 7 samples found no operating point. Missed, open
+     - comparator_offset, 30 samples at tt (schematic): sigma 0.6 mV, 28 samples within 1.45 mV and 2 beyond the 1.5 mV staircase. Missed, open
    * - 7
      - A one-pulse ambiguity of the rate count near every divider boundary
      - breaks control_sar_clock_min or max
@@ -110,4 +110,4 @@ Cases of the second review
      - With a divider above 1, an unmarked pulse starts a hold that no comparison ends
      - wrong bits
      - WIN, HOLD, STROBE and AZ act only for the pulse marked by CMP_EN
-     - benches/review/phases_div4.sp: no WIN, HOLD or STROBE above 2 mV and AZ above 1.12 V on unmarked pulses at tt and ff_hot (own rows review_unmarked_*); ss_cold finds no operating point, open
+     - benches/review/phases_div4.sp: no WIN, HOLD or STROBE above 2 mV and AZ at 1.12 V or more on unmarked pulses at every corner; t_W 2.15 to 2.96 ns (own rows review_unmarked_* and review_window_delay)

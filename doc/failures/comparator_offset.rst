@@ -2,10 +2,10 @@ Comparator offset after auto-zero
 =================================
 
 What failed
-  comparator_offset at tt over 30 mismatch samples: worst 1.45 mV and sigma
-  0.61 mV in the 23 samples that ran, against 0.5 mV in every sample. Seven
-  samples found no operating point. The nominal run gives -0.05 mV, so the
-  auto-zero works without mismatch.
+  comparator_offset at tt over 30 mismatch samples: sigma 0.6 mV, 28 samples
+  within 1.45 mV and 2 beyond the staircase of +-1.5 mV, against 0.5 mV in
+  every sample. The nominal run gives -0.05 mV, so the auto-zero works
+  without mismatch.
 
 Cause
   Not yet found. The residual is six times the planned 0.1 mV sigma, so

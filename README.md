@@ -33,19 +33,21 @@ control rows, the logic bench and the flow are not built yet and stand in `signo
 |---|---|---|---|---|
 | conversion_low_tt | within 0.8 dB | -0.01 to +0.50 dB | tt, -10 and 0 dBm, low range | met (schematic) |
 | conversion_high_tt | within 0.8 dB | +0.01 dB | tt, +6 dBm, high range | met (schematic) |
-| conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot | -4 dBm, both ranges | open: ss_cold does not reach an operating point |
+| conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot, +0.92 dB at ss_cold | -4 dBm, both ranges | open: missed at ss_cold |
 | power | at most 1.6 mW | 1.04 mW | tt, +6 dBm, high range | met (schematic) |
 | detector_mismatch | 3-sigma within 1.5 mV | 0.22 to 1.05 mV (mean 0.64, sigma 0.14) | tt, 50 samples | met (schematic, not the drawn pair) |
-| comparator_offset | within 0.5 mV, every sample | worst 1.45 mV, sigma 0.61 mV in 23 samples | tt, 30 samples | open: missed, and 7 samples found no operating point |
+| comparator_offset | within 0.5 mV, every sample | sigma 0.6 mV, 28 samples within 1.45 mV, 2 beyond the 1.5 mV staircase | tt, 30 samples | open: missed |
 | wake | at most 2 us | 1.29 to 1.79 us | ss_cold worst | met (schematic) |
 | droop | within 1 mV | 0.03 to 0.27 mV | ff_hot worst | met (schematic) |
 | base_headroom | at most 0.15 V | -0.02 to 0.034 V | 1.14 V, -40 C | met (schematic) |
 | base_swing | at most 160 mV | 94 to 126 mV | 1.14 V, -40 C | met (schematic) |
-| sleep_current (stretch) | at most 1 uA | 85 uA at tt and 85 C | | missed, gates nothing |
+| sleep_current (stretch) | at most 1 uA | 0.18 to 0.91 uA | 85 C, ff_hot worst | met (schematic) |
 
-The conversion reads high by about 0.5 dB at -4 and -10 dBm. Most of it is the tone arriving
-4.5% low at code 161: 3.6% is lost on the reference node to the host's 10 ohm and the coupling
-capacitor, and about 1% in the ladder's switches (benches/review/atten_ladder.sp at tt).
+The conversion reads high by about 0.5 dB at -4 and -10 dBm at tt, and by 0.92 dB at ss_cold.
+Most of it is the tone arriving low at code 161 (4.6% at tt, 6.6% at ss_cold): the reference
+node loses 2.5 to 3.6% to the host's 10 ohm and the coupling capacitor, and the ladder's
+switches lose 1.0% at tt and 4.2% at ss_cold (benches/review/atten_ladder.sp). The detectors add
+about 2%, since at equal base amplitudes the tone's increment comes out smaller than the RF's.
 
 ## Setting up and running
 
