@@ -22,7 +22,7 @@ Findings of the first review
      - One npn13G2 per side has a static offset of 3.7 mV sigma (10% area draw), 16 mV 3-sigma at the input
      - breaks detector_mismatch
      - The comparator auto-zeros on both S/H outputs at rest and compares increments. detector_mismatch measures the increment's mismatch and prints static_mv beside it
-     - detector_mismatch, 50 samples at tt (schematic): 3-sigma 0.22 to 1.05 mV against 1.5 mV (mean 0.64, sigma 0.14), static_mv sigma 3.9 mV; met
+     - detector_mismatch, 50 samples at tt (schematic): 3-sigma 0.02 to 0.86 mV against 1.5 mV (mean 0.44, sigma 0.14), static_mv sigma 3.9 mV; met
    * - 2
      - A slow detector holds a quarter of its value in a 5 ns burst, and the RF starts later than the tone
      - breaks model_error
@@ -42,7 +42,7 @@ Findings of the first review
      - An on-chip 50 ohm termination moves the RF level by +0.37 and -0.42 dB over corners
      - likely breaks conversion_corners
      - RFIN is high impedance, R_M = R' - 25 ohm is rppd like the ladder
-     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt, +0.92 dB at ss_cold in the high range; missed at ss_cold, open
+     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt, +0.73 and +0.92 dB at ss_cold (low and high range); missed at ss_cold, open
    * - 6
      - Output offset storage leaves latch offset over preamp gain, so 0.5 mV fails in the worst of 30
      - likely breaks comparator_offset
@@ -77,7 +77,7 @@ Findings of the first review
      - Long 2.4 GHz transients put CI's time at risk
      - margin risk
      - Decks save only what they measure, the logic runs in d_cosim
-     - CPU time of each bench in the README: one conversion takes 1250 to 1320 s; the whole sign-off 39 minutes on 7 cores (README)
+     - CPU time of each bench in the README: one conversion takes 1250 to 1320 s; the whole of CI 39 minutes on 8 cores (README)
 
 Cases of the second review
 --------------------------

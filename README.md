@@ -25,7 +25,7 @@ P = 20 log10((CODE + 0.5) / 512 x V_FS / 160 mV) dBm, with V_FS = 160 mV in the 
 ## Results
 
 Every figure below comes from `signoff run signoff/weydet.toml` on schematic transistors
-(no layout is drawn yet), copied from its spec/table.md. The conversion rows run the whole
+(no layout is drawn yet), copied from its spec/table.md of the CI run of this revision. The conversion rows run the whole
 circuit, every analog block as transistors and the control in d_cosim. The model rows, the
 control rows, the logic bench and the flow are not built yet and stand in `signoff/pending`.
 
@@ -33,15 +33,15 @@ control rows, the logic bench and the flow are not built yet and stand in `signo
 |---|---|---|---|---|
 | conversion_low_tt | within 0.8 dB | -0.01 to +0.50 dB | tt, -10 and 0 dBm, low range | met (schematic) |
 | conversion_high_tt | within 0.8 dB | +0.01 dB | tt, +6 dBm, high range | met (schematic) |
-| conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot, +0.92 dB at ss_cold | -4 dBm, both ranges | open: missed at ss_cold |
-| power | at most 1.6 mW | 1.04 mW | tt, +6 dBm, high range | met (schematic) |
-| detector_mismatch | 3-sigma within 1.5 mV | 0.22 to 1.05 mV (mean 0.64, sigma 0.14) | tt, 50 samples | met (schematic, not the drawn pair) |
+| conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot; +0.73 dB (low range) and +0.92 dB (high range) at ss_cold | -4 dBm, both ranges | open: missed at ss_cold, high range |
+| power | at most 1.6 mW | 1.04 mW (0.85 to 1.15 mW over the corners) | tt, +6 dBm, high range | met (schematic) |
+| detector_mismatch | 3-sigma within 1.5 mV | 0.02 to 0.86 mV (mean 0.44, sigma 0.14) | tt, 50 samples | met (schematic, not the drawn pair) |
 | comparator_offset | within 0.5 mV, every sample | sigma 0.6 mV, 28 samples within 1.45 mV, 2 beyond the 1.5 mV staircase | tt, 30 samples | open: missed |
 | wake | at most 2 us | 1.29 to 1.79 us | ss_cold worst | met (schematic) |
 | droop | within 1 mV | 0.03 to 0.27 mV | ff_hot worst | met (schematic) |
 | base_headroom | at most 0.15 V | -0.02 to 0.034 V | 1.14 V, -40 C | met (schematic) |
 | base_swing | at most 160 mV | 94 to 126 mV | 1.14 V, -40 C | met (schematic) |
-| sleep_current (stretch) | at most 1 uA | 0.18 to 0.91 uA | 85 C, ff_hot worst | met (schematic) |
+| sleep_current (stretch) | at most 1 uA | 0.04 to 0.91 uA | 85 C, ff_hot worst | met (schematic) |
 
 The conversion reads high by about 0.5 dB at -4 and -10 dBm at tt, and by 0.92 dB at ss_cold.
 Most of it is the tone arriving low at code 161 (4.6% at tt, 6.6% at ss_cold): the reference
@@ -90,7 +90,8 @@ side.
 | sleep | the whole IP held in reset | i_ua | about 60 s |
 | sh_slew, phases_div4 | review cases kept as rows of our own | slew_mv_ns, t_w_ns and unmarked-pulse levels | 7 and 56 s |
 
-The whole `signoff run` took 39 minutes on 7 cores, most of it in the nine conversions.
+The whole `bash .ci/run` took 39 minutes on 8 cores in a clean clone, most of it in the nine
+conversions (signoff run: 2326 s of wall time for the spec check).
 Review decks that no row uses (atten_switch, atten_ladder, window_5ns) run with
 `signoff sim signoff/weydet.toml BENCH --corner tt`.
 
