@@ -62,12 +62,12 @@ Findings of the first review
      - A mid-rail transmission gate has a dead band at ss, 1.14 V and -40 C
      - likely breaks the high range at ss_cold
      - The plan's NMOS-dominant switches were not enough (see below). The reference switches are bootstrapped from their own leg nodes
-     - benches/review/atten_ladder.sp: bootstrapped switch 35 to 112 ohm at ss_cold against 3.3 kohm for the plain gate (benches/review/atten_switch.sp); ladder error at code 161 -1.0% at tt (atten_ladder)
+     - benches/review/atten_ladder.sp: bootstrapped switch 35 to 112 ohm at ss_cold against 3.3 kohm for the plain gate (benches/review/atten_switch.sp); ladder error at code 161 -1.0% at tt and -3.4% at ss_cold (atten_ladder)
    * - 10
      - REFIN loading by the ladder costs about 1.5% at code 161
      - margin risk
      - Booked as its own term. The coupling cap is 41 pF, against 0.6 pF of switch junctions on REFC
-     - benches/review/atten_ladder.sp: REFIN loss 1.5% at code 0 and 3.6% at code 161 at tt, more than the 1.5% booked (atten_ladder); open, see doc/failures/reference_divider.rst
+     - benches/review/atten_ladder.sp: REFIN loss 1.3 to 1.5% at code 0 and 3.3 to 3.6% at code 161 (ss_cold, tt), more than the 1.5% booked (atten_ladder); open, see doc/failures/reference_divider.rst
    * - 11
      - Droop arithmetic slip
      - arithmetic

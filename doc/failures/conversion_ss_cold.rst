@@ -8,10 +8,10 @@ What failed
 
 Cause
   The tone reaches its detector low, so the loop settles on a higher code.
-  benches/review/atten_ladder.sp at code 161 puts the tone 4.6% low at tt and
-  6.6% low at ss_cold. Of that, the reference node loses 2.5 to 3.6% to the
+  benches/review/atten_ladder.sp at code 161 puts the tone 4.5% low at tt and
+  6.6% low at ss_cold. Of that, the reference node loses 3.6% and 3.3% to the
   host's 10 ohm and to the divider of the coupling capacitor against the
-  switch junctions, and the ladder loses 1.0% at tt and 4.2% at ss_cold,
+  switch junctions, and the ladder loses 1.0% at tt and 3.4% at ss_cold,
   where the bootstrapped switches reach 112 ohm at the top of the swing. The
   series elements carry half of the typical on-resistance only. A further
   2% comes from the detectors: at equal base amplitudes the tone's increment

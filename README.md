@@ -44,10 +44,11 @@ control rows, the logic bench and the flow are not built yet and stand in `signo
 | sleep_current (stretch) | at most 1 uA | 0.04 to 0.91 uA | 85 C, ff_hot worst | met (schematic) |
 
 The conversion reads high by about 0.5 dB at -4 and -10 dBm at tt, and by 0.92 dB at ss_cold.
-Most of it is the tone arriving low at code 161 (4.6% at tt, 6.6% at ss_cold): the reference
-node loses 2.5 to 3.6% to the host's 10 ohm and the coupling capacitor, and the ladder's
-switches lose 1.0% at tt and 4.2% at ss_cold (benches/review/atten_ladder.sp). The detectors add
-about 2%, since at equal base amplitudes the tone's increment comes out smaller than the RF's.
+Most of it is the tone arriving low at code 161 (4.5% at tt, 6.6% at ss_cold): the reference
+node loses 3.3 to 3.6% to the host's 10 ohm and the coupling capacitor, and the ladder's
+switches lose 1.0% at tt and 3.4% at ss_cold (benches/review/atten_ladder.sp). The detectors add
+about 2% in detector_mismatch's nominal run, where at equal base amplitudes the tone's increment
+comes out smaller than the RF's.
 
 ## Setting up and running
 
