@@ -24,10 +24,10 @@ XMARK CMP_EN MARKIN VDD VSS sg13g2_buf_1
 * detector-like inputs
 * Both inputs rest at 0.4 V and rise by 70 mV plus or minus half the step d
 * from 3 ns after PA_EN, through 1.7 kohm into 0.5 pF (the detector's own
-* hold capacitor). d climbs by 0.1 mV per comparison from -1.5 mV and changes
-* 20 ns after each pulse, in the off-time.
+* hold capacitor). d climbs by 0.1 mV per comparison from -3 mV to +3 mV and
+* changes 20 ns after each pulse, in the off-time.
 VENVELOPE ENVELOPE 0 pulse(0 1 53n 1n 1n 50n 100n)
-BSTAIR STAIR 0 V = -1.5m + 0.1m * floor((time - 20n) / 100n)
+BSTAIR STAIR 0 V = -3m + 0.1m * floor((time - 20n) / 100n)
 BRF RFSOURCE 0 V = 0.4 + v(ENVELOPE) * (70m + v(STAIR) / 2)
 BTN TNSOURCE 0 V = 0.4 + v(ENVELOPE) * (70m - v(STAIR) / 2)
 RRF RFSOURCE OUTRF 1.7k
@@ -43,19 +43,16 @@ XPREAMP PIP PIN POP PON VBP VDD VSS preamp
 XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
 XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
-* loads: base blanking switches and the ladder gate
+* loads: base blanking switches
 CBLANK BLANK 0 30f
 CWIN WIN 0 10f
 CCMP CMP 0 10f
 
-* The operating point at ss_cold fails ('trouble with node iref') unless every
-* node has a 1 Gohm shunt. That leaks about 6 uV from each hold node in the
-* 15 ns from hold to decision, alike on both sides.
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
 
 .control
 save v(CMP) v(READY) v(STAIR)
-tran 50p 3.15u
+tran 50p 6.15u
 wrdata comparator_offset.txt v(CMP) v(READY) v(STAIR)
 .endc
 .end

@@ -27,7 +27,7 @@ Findings of the first review
      - A slow detector holds a quarter of its value in a 5 ns burst, and the RF starts later than the tone
      - breaks model_error
      - C_H 0.5 pF and I_E 15 uA (tau under 1.1 ns at 85 C), a follower before each S/H, one common window from PA_EN + 2.5 ns
-     - benches/review/window_5ns.sp at tt (schematic): a 5 ns burst holds 58% (RF) and 50% (tone) of a settled burst at the S/H, 87% and 81% at the detectors; the S/H track time constant dominates. Open, it feeds model_error, which is not built
+     - benches/review/window_5ns.sp at tt (schematic): a 5 ns burst holds 55% (RF) and 52% (tone) of a settled burst at the S/H, 83% and 80% at the detectors; the S/H track time constant dominates. Open, it feeds model_error, which is not built
    * - 3
      - C_SH hands back part of the previous trial at 50% duty
      - margin risk
@@ -95,7 +95,7 @@ Cases of the second review
      - A blanking switch at the base traps the carrier's phase on C_S, up to 27% of amplitude after a 2.5 ns window
      - breaks detection of 5 ns bursts
      - The clamp sits on the driven side of C_S, at that node's own DC level (VSS on the RF side, VCM on the tone side), so C_S keeps its rest charge. The tone is gated by the same clamp
-     - benches/review/window_5ns.sp, carrier phase swept at release: spread of the RF-minus-tone difference over 8 release phases 4.8% of amplitude at tt, against the 1.9% ripple share of the budget. Open, it feeds model_error
+     - benches/review/window_5ns.sp, carrier phase swept at release: spread of the RF-minus-tone difference over 8 release phases 5.9% of amplitude at tt (benches/review/window_5ns.sp), against the 1.9% ripple share of the budget. Open, it feeds model_error
    * - 2
      - The S/H followers slew at 20 mV/ns, so strong 5 ns bursts all look equal
      - breaks model_error
