@@ -47,7 +47,7 @@ Findings of the first review
      - Output offset storage leaves latch offset over preamp gain, so 0.5 mV fails in the worst of 30
      - likely breaks comparator_offset
      - Two preamp stages, gain 16 or more at ff_hot, auto-zero at least 10 ns
-     - comparator_offset, 30 samples at tt (schematic): sigma 0.6 mV, 28 samples within 1.45 mV and 2 beyond the 1.5 mV staircase. Missed, open
+     - comparator_offset, 30 samples at tt (schematic): -1.05 to +1.75 mV, mean +0.38, sigma 0.65 mV. Missed, open
    * - 7
      - A one-pulse ambiguity of the rate count near every divider boundary
      - breaks control_sar_clock_min or max

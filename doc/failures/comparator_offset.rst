@@ -2,10 +2,11 @@ Comparator offset after auto-zero
 =================================
 
 What failed
-  comparator_offset at tt over 30 mismatch samples: sigma 0.6 mV, 28 samples
-  within 1.45 mV and 2 beyond the staircase of +-1.5 mV, against 0.5 mV in
-  every sample. The nominal run gives -0.05 mV, so the auto-zero works
-  without mismatch.
+  comparator_offset at tt over 30 mismatch samples: -1.05 to +1.75 mV, mean
+  +0.38 mV and sigma 0.65 mV, against 0.5 mV in every sample. The nominal run
+  gives -0.05 mV, so the auto-zero works without mismatch. A first staircase
+  of +-1.5 mV left two samples undecided, so it now spans +-3 mV in 0.1 mV
+  steps (61 comparisons).
 
 Cause
   Not yet found. The residual is six times the planned 0.1 mV sigma, so

@@ -36,7 +36,7 @@ control rows, the logic bench and the flow are not built yet and stand in `signo
 | conversion_corners | within 0.8 dB | +0.48 to +0.62 dB at tt and ff_hot; +0.73 dB (low range) and +0.92 dB (high range) at ss_cold | -4 dBm, both ranges | open: missed at ss_cold, high range |
 | power | at most 1.6 mW | 1.04 mW (0.85 to 1.15 mW over the corners) | tt, +6 dBm, high range | met (schematic) |
 | detector_mismatch | 3-sigma within 1.5 mV | 0.02 to 0.86 mV (mean 0.44, sigma 0.14) | tt, 50 samples | met (schematic, not the drawn pair) |
-| comparator_offset | within 0.5 mV, every sample | sigma 0.6 mV, 28 samples within 1.45 mV, 2 beyond the 1.5 mV staircase | tt, 30 samples | open: missed |
+| comparator_offset | within 0.5 mV, every sample | -1.05 to +1.75 mV, mean +0.38, sigma 0.65 mV (16 of 30 outside) | tt, 30 samples | open: missed (signoff sim of the widened staircase) |
 | wake | at most 2 us | 1.29 to 1.79 us | ss_cold worst | met (schematic) |
 | droop | within 1 mV | 0.03 to 0.27 mV | ff_hot worst | met (schematic) |
 | base_headroom | at most 0.15 V | -0.02 to 0.034 V | 1.14 V, -40 C | met (schematic) |
@@ -84,7 +84,7 @@ side.
 |---|---|---|---|
 | conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1.12 us of 2.4 GHz | err_db, p_mw, code | 1250 to 1320 s |
 | detector_mismatch | bias, attenuator, range nets, detector pair, S/H loads | offset_mv, static_mv | 23 to 29 s |
-| comparator_offset | bias, two S/H, comparator network, preamp, latch, phases; 31 comparisons | offset_mv | up to 233 s |
+| comparator_offset | bias, two S/H, comparator network, preamp, latch, phases; 61 comparisons | offset_mv | about 480 s |
 | wake | bias, attenuator, range nets, detector pair, S/H loads, from sleep | settle_us | 6 s |
 | droop | two S/H with the comparator as load, 20 us of hold | droop_mv | 3 s |
 | headroom | bias, attenuator, range nets, detector pair at the top of each range | vbc_v, base_mv | 22 s |
