@@ -6,7 +6,7 @@ XCAC0 REFIN REFC cap_cmim w=58u l=58u $ 4 x 5.1 pF: 20 pF, the wake time allows 
 XCAC1 REFIN REFC cap_cmim w=58u l=58u
 XCAC2 REFIN REFC cap_cmim w=58u l=58u
 XCAC3 REFIN REFC cap_cmim w=58u l=58u
-XRREF REFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm holds REFC at VCM while every leg is off, and charges 41 pF within the wake time
+XRREF REFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm holds REFC at VCM while every leg is off, and charges 20 pF within the wake time
 XCDEC0 VCM VSS cap_cmim w=58u l=58u $ local VCM decoupling, legs return 2.4 GHz current here
 XCDEC1 VCM VSS cap_cmim w=58u l=58u
 
