@@ -7,11 +7,20 @@ COSIM := build/cosim/weydet_ctrl_cosim.vvp
 RTL := rtl/weydet_ctrl.sv
 COSIM_WRAPPER := benches/cosim/weydet_ctrl_cosim.sv
 
-.PHONY: all build test signoff conversion lock review clean
+.PHONY: all build layout deps test signoff conversion lock review clean
 
 all: build
 
-build: $(COSIM) build/synth/weydet_ctrl.json
+build: $(COSIM) build/synth/weydet_ctrl.json layout
+
+# drawn detector pair, from the kit's cells and PCells
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(KLAYOUT_ENV) klayout -zz -r layout/detpair.py
+
+doc/detpair_layout.png: layout/detpair_png.py layout
+	$(KLAYOUT_ENV) klayout -zz -r layout/detpair_png.py
 
 $(COSIM): $(RTL) $(COSIM_WRAPPER)
 	mkdir -p $(dir $@)
@@ -22,19 +31,24 @@ build/synth/weydet_ctrl.json: $(RTL)
 	mkdir -p $(dir $@)
 	yosys -q -p "read_slang $(RTL); synth -top weydet_ctrl; stat; write_json $@" > build/synth/yosys.log
 
-test: build
+# Python packages that the measurement scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
 # one conversion at typical, high range, -4 dBm
-conversion: build
+conversion: deps build
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at pin_dbm=-4 --at hi=1
 
 # the locked limits are copied, never edited
 lock:
 	cp ../shared/lock/signoff/weydet.limits.toml signoff/weydet.limits.toml
+	cp ../shared/lock/signoff/detpair.limits.toml signoff/detpair.limits.toml
 
 clean:
 	rm -rf build
