@@ -3,8 +3,8 @@
 .param freq=2.4e9
 .param code=511
 * EMFs that put 50 mV peak on each base in the low range
-.param emfref=0.0672
-.param emfrf=0.0638
+.param emfref=0.06779
+.param emfrf=0.06571
 
 * supplies and reference current
 vdd vdd 0 {vdd}

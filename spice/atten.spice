@@ -2,11 +2,18 @@
 .subckt atten REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS
 
 * reference coupling and bias
-XCAC0 REFIN REFC cap_cmim w=58u l=58u $ 4 x 5.1 pF: 20 pF, the wake time allows no more behind VCM
+* 41 pF keeps the divider against the switch junctions on REFC, which grow with
+* the code as legs turn on, near 1%. The bias resistor is halved with it, so
+* REFC still settles within the wake time.
+XCAC0 REFIN REFC cap_cmim w=58u l=58u $ 8 x 5.1 pF
 XCAC1 REFIN REFC cap_cmim w=58u l=58u
 XCAC2 REFIN REFC cap_cmim w=58u l=58u
 XCAC3 REFIN REFC cap_cmim w=58u l=58u
-XRREF REFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm holds REFC at VCM while every leg is off, and charges 20 pF within the wake time
+XCAC4 REFIN REFC cap_cmim w=58u l=58u
+XCAC5 REFIN REFC cap_cmim w=58u l=58u
+XCAC6 REFIN REFC cap_cmim w=58u l=58u
+XCAC7 REFIN REFC cap_cmim w=58u l=58u
+XRREF REFC VCM VSS rppd w=1u l=9.6u b=0 $ 2.5 kohm holds REFC at VCM while every leg is off, 100 ns with 41 pF
 XCDEC0 VCM VSS cap_cmim w=58u l=58u $ local VCM decoupling, legs return 2.4 GHz current here
 XCDEC1 VCM VSS cap_cmim w=58u l=58u
 
@@ -104,16 +111,25 @@ XMP8 G8 BN8 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.7p as=2.7p pd=21.4u ps=
 XMV8 L8 BN8 VCM VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ same size as the reference switch
 XINV8 BN8 B8 VDD VSS sg13g2_inv_2
 
-* RF coupling and series resistor
-* RFIN is AC-coupled and rests on VCM like the ladder output, so both range net clamps
-* hold their driven nodes at the same DC level and release alike.
-XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 5.1 pF, 13 ohm in series with 617 ohm, 0.02% at 2.4 GHz
+* RF coupling, switch copy and series resistor
+* RFIN is AC-coupled and rests on VCM like the ladder output, so both range net
+* clamps hold their driven nodes at the same DC level and release alike. The
+* ladder's output resistance is R + Ron/2, so the RF path carries two copies of
+* the bootstrapped leg switch in parallel with the same gate drive. R_M then
+* tracks the ladder over corners and over the swing.
+XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 5.1 pF, 13 ohm in series at 2.4 GHz
 XRRFB RFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm to VCM, 50 ns with the coupling cap
-XRM RFC RFM VSS rppd w=2u l=4.31u b=0 $ 592 ohm = R' - 25 ohm of the board, same units as the ladder so the two track
+XMRF0 RFC GRF RFS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ copy of a leg switch
+XMRF1 RFC GRF RFS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ second copy, Ron/2 in all
+XCBRF0 RFS GRF cap_cmim w=14u l=14u $ bootstrap as in a leg
+XCBRF1 RFS GRF cap_cmim w=14u l=14u $ bootstrap as in a leg
+XRGRF VDD GRF VSS rppd w=0.5u l=19u b=0 $ 10 kohm, half a leg's RG for two gates
+XRM RFS RFM VSS rppd w=2u l=4.17u b=0 $ 575 ohm = R - 25 ohm of the board, same units as the ladder so the two track
 
 * wire estimates
 CWREFC REFC VSS 30f $ wire estimate
 CWRFC RFC VSS 10f $ wire estimate
+CWRFS RFS VSS 5f $ wire estimate
 CWTONE TONE VSS 10f $ wire estimate
 CWRFM RFM VSS 10f $ wire estimate, same run as TONE
 CWN0 N0 VSS 3f $ wire estimate

@@ -2,40 +2,30 @@
 .subckt rangenet IN BASE HI BLANK REF VSS
 
 * coupling
-xcs IN BASE cap_cmim w=9u l=9u
-* C_S 123 fF, ten times the base node
+xcs IN BASE cap_cmim w=9u l=9u $ C_S 123 fF, ten times the base node
 
 * high range shunt
-xcp BASE SHUNT cap_cmim w=9.9u l=9.9u
-* C_P = C_S + C_base, so HI halves the base signal
-xmhi SHUNT HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4u ps=14u
-* 30 ohm, a tenth of C_P's reactance at 2.4 GHz
+xcp BASE SHUNT cap_cmim w=9.9u l=9.9u $ C_P = C_S + C_base, so HI halves the base signal
+xmhi SHUNT HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4u ps=14u $ 30 ohm, a tenth of C_P's reactance at 2.4 GHz
 
 * blanking clamp
 * REF is VCM on both paths, the DC level of the ladder output and of RFM. The
 * clamp holds the driven side there, so C_S keeps its rest charge and no
 * carrier phase is trapped at release.
-xmbl IN BLGATE REF VSS sg13_lv_nmos w=24u l=0.13u ng=8 ad=2.9p as=3.7p pd=30u ps=40u
-* 30 ohm near 0.35 V, leaves about 5% of the carrier behind 600 ohm
+xmbl IN BLGATE REF VSS sg13_lv_nmos w=48u l=0.13u ng=16 ad=5.8p as=7.4p pd=60u ps=80u $ 12 ohm near 0.19 V, so the tone left on the blanked side lifts its detector's rest by well under 0.1 mV
 
 * gate filters
 * Each switch gate sits behind its own RC, so the carrier that its overlap
 * puts on the gate does not reach the other path through the shared BLANK and
 * HI lines. The 0.2 ns release also spreads the clamp's turn-off over half a
 * carrier period, which keeps the carrier phase at release out of the result.
-xrbl BLANK BLGATE VSS rppd w=0.5u l=3.8u b=0
-* 2 kohm, 0.2 ns with the cap, alike on both paths
-xcbl BLGATE VSS cap_cmim w=8u l=8u
-* 100 fF, ten times the clamp's overlap
-xrhi HI HIGATE VSS rppd w=0.5u l=19u b=0
-* 10 kohm, HI is static
-xchi HIGATE VSS cap_cmim w=6u l=6u
-* 55 fF, ten times the shunt switch's overlap
+xrbl BLANK BLGATE VSS rppd w=0.5u l=3.8u b=0 $ 2 kohm, 0.2 ns with the cap, alike on both paths
+xcbl BLGATE VSS cap_cmim w=8u l=8u $ 100 fF, five times the clamp's overlap
+xrhi HI HIGATE VSS rppd w=0.5u l=19u b=0 $ 10 kohm, HI is static
+xchi HIGATE VSS cap_cmim w=6u l=6u $ 55 fF, ten times the shunt switch's overlap
 
 * wire estimates
-cwin IN VSS 4f
-* input wire, wire estimate
-cwsh SHUNT VSS 2f
-* shunt node, wire estimate
+cwin IN VSS 4f $ input wire, wire estimate
+cwsh SHUNT VSS 2f $ shunt node, wire estimate
 
 .ends
