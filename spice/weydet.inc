@@ -28,7 +28,7 @@ actrl [pa_en_d clk50k_d start_d rst_n_d hi_d test_div1_d cmp_d ready_d]
 
 aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d eoc_d err_d
 +  b0_d b1_d b2_d b3_d b4_d b5_d b6_d b7_d b8_d cmp_en_d en_n_d hi_latched_d]
-+ [CODE0_L CODE1_L CODE2_L CODE3_L CODE4_L CODE5_L CODE6_L CODE7_L CODE8_L EOC_L ERR_L
++ [CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 EOC ERR
 +  B0_L B1_L B2_L B3_L B4_L B5_L B6_L B7_L B8_L CMP_EN_L EN_N_L HI_L] weydet_to_analog
 
 .model weydet_to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
@@ -39,6 +39,9 @@ aout [code0_d code1_d code2_d code3_d code4_d code5_d code6_d code7_d code8_d eo
 + sim_args=["$ROOT/build/cosim/weydet_ctrl_cosim.vvp"] delay=100p
 .model weydet_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=20p t_fall=20p
+
+* CODE, EOC and ERR leave from the control's own output cells, which the bridge
+* stands for. No analog block sees them, so they carry no kit buffer here.
 
 * Core controls
 * EN crosses the bridge inverted, because d_cosim holds every output low at the operating
@@ -56,19 +59,6 @@ xb5_drv B5_B B5_L VDD VSS sg13g2_buf_2
 xb6_drv B6_B B6_L VDD VSS sg13g2_buf_2
 xb7_drv B7_B B7_L VDD VSS sg13g2_buf_2
 xb8_drv B8_B B8_L VDD VSS sg13g2_buf_2
-
-* Output pins
-xcode0_pin CODE0 CODE0_L VDD VSS sg13g2_buf_2
-xcode1_pin CODE1 CODE1_L VDD VSS sg13g2_buf_2
-xcode2_pin CODE2 CODE2_L VDD VSS sg13g2_buf_2
-xcode3_pin CODE3 CODE3_L VDD VSS sg13g2_buf_2
-xcode4_pin CODE4 CODE4_L VDD VSS sg13g2_buf_2
-xcode5_pin CODE5 CODE5_L VDD VSS sg13g2_buf_2
-xcode6_pin CODE6 CODE6_L VDD VSS sg13g2_buf_2
-xcode7_pin CODE7 CODE7_L VDD VSS sg13g2_buf_2
-xcode8_pin CODE8 CODE8_L VDD VSS sg13g2_buf_2
-xeoc_pin EOC EOC_L VDD VSS sg13g2_buf_2
-xerr_pin ERR ERR_L VDD VSS sg13g2_buf_2
 
 * Analog core
 xcore RFIN REFIN IREF PA_EN_B EN_B HI_B CMP_EN_B B0_B B1_B B2_B B3_B B4_B B5_B B6_B B7_B B8_B

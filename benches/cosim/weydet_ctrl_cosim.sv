@@ -69,6 +69,15 @@ module weydet_ctrl_cosim (
     .HI_LATCHED (hi_latched)
   );
 
+  // Progress in the run's log, one line a SAR clock
+  int sar_clocks = 0;
+  always @(posedge pins[7]) begin
+    sar_clocks++;
+    $display("weydet: SAR clock %0d at %0.3f ns, CMP %0b, trial %0d", sar_clocks, $realtime,
+             pins[6], trial);
+  end
+  always @(posedge eoc) $display("weydet: EOC at %0.3f ns, code %0d", $realtime, code);
+
   // Hold the operating-point levels until the power-on sequence is done.
   always_comb begin
     levels = '0;
