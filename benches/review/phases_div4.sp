@@ -44,6 +44,12 @@ CWIN WIN 0 10f
 * The operating point at ss_cold fails without a start near the bias levels.
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
 
+* The hold flip-flop, the strobe and the latch's READY close a loop through the
+* flip-flop's clear, and at ss with bcs passives the operating point falls into
+* its balanced solution. Holding Q and the slave node low for the operating
+* point alone avoids it.
+.ic v(xphases.holdq)=0 v(xphases.xholdff.net5)=0
+
 .control
 save v(VDD) v(PA_EN) v(CMP_EN) v(WIN) v(BLANK) v(HOLD) v(AZ) v(STROBE) v(READY) v(CMP)
 tran 20p 480n
@@ -60,6 +66,11 @@ meas tran ready_high_s trig v(READY) val=$&half rise=1 targ v(READY) val=$&half 
 meas tran hold_end_s trig v(PA_EN) val=$&half fall=4 targ v(HOLD) val=$&half fall=1
 meas tran az_on_s trig v(PA_EN) val=$&half fall=4 targ v(AZ) val=$&half rise=1
 meas tran cmp_v find v(CMP) at=420n
+
+* auto-zero glitch at the hold edge, 2 ns after the marked fall
+meas tran fall_s when v(PA_EN)=$&half fall=4
+let glitch_end = fall_s + 2n
+meas tran az_glitch max v(AZ) from=$&fall_s to=$&glitch_end
 
 * unmarked pulses: peak of each phase outside the marked pulse
 meas tran win_unmarked max v(WIN) from=0 to=300n
@@ -93,6 +104,7 @@ echo "az_on_ns = $&az_on"
 echo "az_before_window_ns = $&az_before_window"
 echo "window_5ns_ns = $&window_5ns"
 echo "cmp_v = $&cmp_v"
+echo "az_glitch_v = $&az_glitch"
 echo "win_unmarked_v = $&win_unmarked"
 echo "hold_unmarked_v = $&hold_unmarked"
 echo "strobe_unmarked_v = $&strobe_unmarked"
