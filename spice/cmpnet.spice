@@ -2,14 +2,14 @@
 .subckt cmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
 
 * input capacitors
-XINRF SHRF PIP cap_cmim w=18.2u l=18.2u ; 0.5 pF: small load on the follower, 14x the preamp input
-XINTN SHTN PIN cap_cmim w=18.2u l=18.2u ; matches XINRF
+XINRF SHRF PIP cap_cmim w=18.2u l=18.2u $ 0.5 pF: small load on the follower, a few times the 48u/0.5u input pair
+XINTN SHTN PIN cap_cmim w=18.2u l=18.2u $ matches XINRF
 
 * input clamps to VCMC
-XCLAMPIP PIP AZ VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; settles 0.5 pF within 1 ns at 0.35 V
-XCLAMPIN PIN AZ VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XCLAMPIP
-XDUMMYIP PIP AZB PIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XCLAMPIP
-XDUMMYIN PIN AZB PIN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XCLAMPIN
+XCLAMPIP PIP AZ VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ settles 0.5 pF within 1 ns at 0.35 V
+XCLAMPIN PIN AZ VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XCLAMPIP
+XDUMMYIP PIP AZB PIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPIP
+XDUMMYIN PIN AZB PIN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPIN
 
 * late auto-zero for the output side
 * The output clamps must open after the input clamps, so the offset capacitors
@@ -19,17 +19,17 @@ XLATE2 AZLATE AZMID VDD VSS sg13g2_buf_1
 XLATEB AZLATEB AZLATE VDD VSS sg13g2_inv_1
 
 * offset storage capacitors
-XOSP POP LIP cap_cmim w=12.8u l=12.8u ; 0.25 pF: 10x the latch input, kT/C 130 uV before the preamp gain
-XOSN PON LIN cap_cmim w=12.8u l=12.8u ; matches XOSP
+XOSP POP LIP cap_cmim w=12.8u l=12.8u $ 0.25 pF: 10x the latch input, kT/C 130 uV before the preamp gain
+XOSN PON LIN cap_cmim w=12.8u l=12.8u $ matches XOSP
 
 * output clamps to VCMC
-XCLAMPLP LIP AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same switch as the input side
-XCLAMPLN LIN AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches XCLAMPLP
-XDUMMYLP LIP AZLATEB LIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XCLAMPLP
-XDUMMYLN LIN AZLATEB LIN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XCLAMPLN
+XCLAMPLP LIP AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same switch as the input side
+XCLAMPLN LIN AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XCLAMPLP
+XDUMMYLP LIP AZLATEB LIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPLP
+XDUMMYLN LIN AZLATEB LIN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPLN
 
-CPIP PIP VSS 5f ; wire estimate
-CPIN PIN VSS 5f ; wire estimate
-CLIP LIP VSS 5f ; wire estimate
-CLIN LIN VSS 5f ; wire estimate
+CPIP PIP VSS 5f $ wire estimate
+CPIN PIN VSS 5f $ wire estimate
+CLIP LIP VSS 5f $ wire estimate
+CLIN LIN VSS 5f $ wire estimate
 .ends cmpnet

@@ -1,83 +1,81 @@
 #!/usr/bin/env python3
-"""Input-referred trip point of the comparator from the comparator_offset bench's decisions."""
+"""Input-referred trip point of the comparator from the trials of the comparator_offset search."""
 
 import argparse
 import os
+import re
 import sys
 
-import numpy as np
+# bracket left by the search; a wider one means trials are missing
+RESOLUTION_MV = 0.05
 
-# CMP is read this long after READY rises; READY stays high for at least 2 ns.
-SAMPLE_DELAY = 1e-9
-
-
-def read_wrdata(path):
-    """Return time, CMP, READY and the differential step from an ngspice wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6:
-        raise ValueError(f"{path}: expected 6 columns (time and value for CMP, READY, STAIR), found {data.shape[1]}")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise ValueError(f"{path}: time is not monotonic")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+TRIAL = re.compile(
+    r"^trial (?P<index>\d+) step_mv (?P<step>\S+) "
+    r"(?:(?P<decision>high|low) ready_ns (?P<ready>\S+) latch_mv (?P<latch>\S+)|(?P<undecided>undecided))\s*$"
+)
 
 
-def decisions(time, cmp, ready, step):
-    """One (step in V, decision) pair for each rising edge of READY."""
-    high = max(cmp.max(), ready.max())
-    if high < 0.3:
-        raise ValueError("READY and CMP never rise: no decision was made")
-    threshold = high / 2
-    above = ready > threshold
-    edges = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    if len(edges) == 0:
-        raise ValueError("READY never rises: no decision was made")
-    result = []
-    for index in edges:
-        # crossing time by linear interpolation
-        t0, t1 = time[index - 1], time[index]
-        r0, r1 = ready[index - 1], ready[index]
-        crossing = t0 + (threshold - r0) * (t1 - t0) / (r1 - r0)
-        if crossing + SAMPLE_DELAY > time[-1]:
-            break
-        value = np.interp(crossing + SAMPLE_DELAY, time, cmp)
-        result.append((float(np.interp(crossing, time, step)), value > threshold))
-    return result
+def read_trials(path):
+    """Trials as dictionaries (index, step_mv, high, ready_ns, latch_mv), in the order they ran."""
+    trials = []
+    with open(path) as log:
+        for line in log:
+            if not line.startswith("trial "):
+                continue
+            match = TRIAL.match(line.strip())
+            if not match:
+                raise ValueError(f"{path}: garbled trial line: {line.strip()!r}")
+            if match["undecided"]:
+                raise ValueError(f"trial {match['index']} at {match['step']} mV: the latch did not decide")
+            trials.append({
+                "index": int(match["index"]),
+                "step_mv": float(match["step"]),
+                "high": match["decision"] == "high",
+                "ready_ns": float(match["ready"]),
+                "latch_mv": float(match["latch"]),
+            })
+    if not trials:
+        raise ValueError(f"{path}: no trials")
+    if [trial["index"] for trial in trials] != list(range(1, len(trials) + 1)):
+        raise ValueError(f"{path}: trials out of order or repeated")
+    return trials
 
 
-def trip_point(pairs):
-    """Trip point in V: the step at which the decisions turn from low to high.
+def trip_point(trials):
+    """Trip point in mV and the width of its bracket.
 
-    The count of low decisions places the trip point between two steps of the
-    staircase, so a single stray decision moves it by one step at most.
+    The trip lies between the highest step decided low and the lowest step
+    decided high. Every low step must lie below every high step, and both
+    sides must have been tried, or the trip is not bracketed.
     """
-    steps = np.array([d for d, _ in pairs])
-    high = np.array([h for _, h in pairs])
-    if high.all() or not high.any():
-        raise ValueError("the decisions never change: the trip point lies outside the staircase")
-    levels = np.unique(np.round(steps, 9))
-    if len(levels) < 2:
-        raise ValueError("the staircase has a single level")
-    pitch = float(np.median(np.diff(levels)))
-    low_count = int(np.sum(~high))
-    return levels[0] - pitch / 2 + pitch * low_count, int(np.sum(np.diff(high.astype(int)) < 0))
+    lows = [trial["step_mv"] for trial in trials if not trial["high"]]
+    highs = [trial["step_mv"] for trial in trials if trial["high"]]
+    if not lows or not highs:
+        side = "high" if not lows else "low"
+        raise ValueError(f"every trial decided {side}: the trip point lies outside the search")
+    below, above = max(lows), min(highs)
+    if below >= above:
+        raise ValueError(f"a low decision at {below} mV lies above a high one at {above} mV")
+    return (below + above) / 2, above - below
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("data", nargs="?", help="wrdata file (default: comparator_offset.txt in $SIGNOFF_DIR)")
+    parser.add_argument("log", nargs="?", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "comparator_offset.txt")
+    path = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
-        time, cmp, ready, step = read_wrdata(path)
-        pairs = decisions(time, cmp, ready, step)
-        trip, reversals = trip_point(pairs)
+        trials = read_trials(path)
+        trip, width = trip_point(trials)
+        if width > RESOLUTION_MV * 1.001:
+            raise ValueError(f"the bracket is {width:.4f} mV wide, more than {RESOLUTION_MV} mV: trials are missing")
     except (OSError, ValueError) as error:
         print(f"comparator_post: {error}", file=sys.stderr)
         return 1
-    print(f"offset_mv = {trip * 1e3:.4f}")
-    print(f"decisions = {len(pairs)}")
-    print(f"reversals = {reversals}")
+    print(f"offset_mv = {trip:.4f}")
+    print(f"trials = {len(trials)}")
+    print(f"bracket_mv = {width:.4f}")
+    print(f"ready_max_ns = {max(trial['ready_ns'] for trial in trials):.3f}")
     return 0
 
 
