@@ -53,6 +53,9 @@ CSHRF SHRF 0 10f
 CSHTN SHTN 0 10f
 
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
+* The hold flip-flop starts cleared, or at ss_cold the loop through the strobe,
+* READY and its clear falls into its balanced point.
+.ic v(xphases.holdq)=0 v(xphases.xholdff.net5)=0
 
 .control
 save v(VDD) v(CMP) v(READY) v(LIP) v(LIN) v(STROBE)

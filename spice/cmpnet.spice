@@ -2,7 +2,7 @@
 .subckt cmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
 
 * input capacitors
-XINRF SHRF PIP cap_cmim w=18.2u l=18.2u $ 0.5 pF: small load on the follower, a few times the 48u/0.5u input pair
+XINRF SHRF PIP cap_cmim w=18.2u l=18.2u $ 0.5 pF: small load on the follower, a few times the preamp input
 XINTN SHTN PIN cap_cmim w=18.2u l=18.2u $ matches XINRF
 
 * input clamps to VCMC

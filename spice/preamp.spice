@@ -2,9 +2,12 @@
 .subckt preamp INP INN OUTP OUTN VBP VDD VSS
 
 * first stage
+* The input pair's gate leakage charges PIP and PIN, which float through the hold,
+* and moves the held level through the input capacitors. A 48u/0.5u pair broke
+* droop at ff_hot (1.18 mV over 20 us), so the pair stays at 6 um2.
 XTAIL1 TAIL1 VBP VDD VDD sg13_lv_pmos w=64u l=2u ng=16 as=12.2p ad=10.9p ps=78.1u pd=69.4u $ 16 bias units, 80 uA
-XIN1P MIDN INP TAIL1 TAIL1 sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=60.8u pd=52.1u $ 24 um2 and long: offset near 0.8 mV, and the 70 mV common step barely moves the gain
-XIN1N MIDP INN TAIL1 TAIL1 sg13_lv_pmos w=48u l=0.5u ng=12 as=9.52p ad=8.16p ps=60.8u pd=52.1u $ matches XIN1P
+XIN1P MIDN INP TAIL1 TAIL1 sg13_lv_pmos w=24u l=0.25u ng=6 as=5.44p ad=4.08p ps=34.7u pd=26u $ 6 um2, longer than minimum so the 70 mV common step moves the gain little
+XIN1N MIDP INN TAIL1 TAIL1 sg13_lv_pmos w=24u l=0.25u ng=6 as=5.44p ad=4.08p ps=34.7u pd=26u $ matches XIN1P
 XLOAD1P MIDP VSS VSS rppd w=1u l=28u $ 7.3 kohm: 40 uA sets the second stage's input near 0.3 V
 XLOAD1N MIDN VSS VSS rppd w=1u l=28u $ matches XLOAD1P
 CMIDP MIDP VSS 5f $ wire estimate

@@ -35,26 +35,32 @@ Fix
   diode and rppd, cut by EN). It stays on through reset, where the reset
   devices sink it, so TAIL no longer jumps and the inputs see only the drain
   coupling of the pair. The cross-coupled devices are 4u/0.5u (NMOS and
-  PMOS) for matching. The preamp has a third stage (8 units, 40 uA), and its
-  first pair is 48u/0.5u, so the 70 mV common step of the inputs moves its
-  gain less. The gain to the latch inputs is 31.
+  PMOS) for matching. The preamp has a third stage (8 units, 40 uA), and the
+  gain to the latch inputs is about 31.
+
+  A first cut also made the preamp's input pair 48u/0.5u, so that the 70 mV
+  common step of the inputs would move its gain less. It met the row
+  (-0.225 to +0.225 mV, mean -0.010, sigma 0.099 mV), but its gate leakage
+  charged the floating inputs through the hold and broke droop at ff_hot
+  (1.18 mV over 20 us, signoff sim, droop). The pair is now 24u/0.25u, and
+  droop is 0.13, 0.03 and 0.35 mV at tt, ss_cold and ff_hot.
 
   Run: signoff sim signoff/weydet.toml comparator_offset --corner tt
-  --samples 30, schematic. All 30 samples met: -0.225 to +0.225 mV, mean
-  -0.010 mV, sigma 0.099 mV, none outside. READY came at most 8.65 ns after
-  the falling edge of PA_EN (9.60 ns in the nominal run, whose last trials
-  sit closer to the trip). The latch-input term is now 0.054 mV sigma
-  input-referred, and the rest (0.077 mV sigma) is the change across the
-  hold and the common step in the S/H pair, the input capacitors and the
-  preamp.
+  --samples 30, schematic, with the 24u/0.25u pair. All 30 samples met:
+  -0.225 to +0.225 mV, mean -0.013 mV, sigma 0.112 mV, none outside, and
+  READY came at most 8.8 ns after the falling edge of PA_EN. With the
+  48u/0.5u pair the latch-input term was 0.054 mV sigma input-referred, and
+  the rest (0.077 mV sigma) was the change across the hold and the common
+  step in the S/H pair, the input capacitors and the preamp.
 
   The bench's supply current in auto-zero at tt rose by 87 uA (from a
   transient, 671 to 757 uA): 50 uA in the latch, 40 uA in the third stage.
 
 Status
-  The row is met at tt. Nominal runs (--samples 0): tt +0.025 mV, READY at
-  9.60 ns. ff_hot: -0.025 mV, READY at 8.09 ns
-  (--corner ss_cold,ff_hot). The ss_cold run
-  stops in its operating point ("timestep too small" at node iref). It fails
-  the same way with the previous latch and preamp, and with the committed
-  bias block, so the comparator's figure at ss_cold is still open.
+  The row is met at tt. Nominal runs with the 24u/0.25u pair (signoff sim
+  ... --corner ss_cold,ff_hot --samples 0, schematic): +0.025 mV at ss_cold
+  with READY at 12.1 ns, and +0.025 mV at ff_hot with READY at 8.2 ns. The
+  ss_cold run first stopped in its operating point, because the loop through
+  the hold flip-flop, the strobe, READY and the flip-flop's clear fell into
+  its balanced point. The bench now starts that flip-flop cleared with .ic,
+  as the phases and conversion benches do.
