@@ -1,71 +1,138 @@
-* sh_slew: follower slew and held level for detector-like steps in a 5 ns burst
+* sh_slew: follower slew behind the detector pair at the top of the high range
+.param hi=1
+.param freq=2.4e9
+* the tone at code 256 steps about half as far as the RF
+.param code=256
+* RF at the top of the range: +6 dBm high, 0 dBm low
+.param emfrf={0.16*pwr(10, 6*hi/20)}
+.param emfref={0.16*(1+hi)}
 
-* supply
-VSUPPLY VDD 0 {vdd}
-VGROUND VSS 0 0
+* supplies and reference current
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+rref iref 0 10meg
 
-* bias from 10 uA, enabled
-IREF VDD IREF 10u
-RIREF VDD IREF 10meg
-VENABLE ENSOURCE 0 {vdd}
-RENABLE ENSOURCE ENIN 50
-XENABLE EN ENIN VDD VSS sg13g2_buf_1
-XBIAS IREF EN VBN VBP VCM VCMC VDD VSS bias
+* static controls through kit buffers
+ven enpad 0 {vdd}
+rven enpad enin 50
+xbufen en enin vdd 0 sg13g2_buf_1
+vhi hipad 0 {hi*vdd}
+rvhi hipad hiin 50
+xbufhi hisel hiin vdd 0 sg13g2_buf_1
 
-* detector outputs
-* Rest at 0.54 V (the ff_hot level), a step of 110 mV or 55 mV
-* from 10 ns, when the window opens, in 0.1 ns so that the follower and not the
-* source sets the slope. A charging detector pulls up hard, so the
-* source is 200 ohm here.
-VBIG BIGSOURCE 0 pwl(0 0.54 10n 0.54 10.1n 0.65)
-VSMALL SMALLSOURCE 0 pwl(0 0.54 10n 0.54 10.1n 0.595)
-RBIG BIGSOURCE BIG 200
-RSMALL SMALLSOURCE SMALL 200
-CBIG BIG 0 0.5p
-CSMALL SMALL 0 0.5p
+* code bits through kit buffers
+.func bit(n) {floor(code/2**n) - 2*floor(code/2**(n+1))}
+vb0 bpad0 0 {vdd*bit(0)}
+vb1 bpad1 0 {vdd*bit(1)}
+vb2 bpad2 0 {vdd*bit(2)}
+vb3 bpad3 0 {vdd*bit(3)}
+vb4 bpad4 0 {vdd*bit(4)}
+vb5 bpad5 0 {vdd*bit(5)}
+vb6 bpad6 0 {vdd*bit(6)}
+vb7 bpad7 0 {vdd*bit(7)}
+vb8 bpad8 0 {vdd*bit(8)}
+rb0 bpad0 bin0 50
+rb1 bpad1 bin1 50
+rb2 bpad2 bin2 50
+rb3 bpad3 bin3 50
+rb4 bpad4 bin4 50
+rb5 bpad5 bin5 50
+rb6 bpad6 bin6 50
+rb7 bpad7 bin7 50
+rb8 bpad8 bin8 50
+xbufb0 b0 bin0 vdd 0 sg13g2_buf_2
+xbufb1 b1 bin1 vdd 0 sg13g2_buf_2
+xbufb2 b2 bin2 vdd 0 sg13g2_buf_2
+xbufb3 b3 bin3 vdd 0 sg13g2_buf_2
+xbufb4 b4 bin4 vdd 0 sg13g2_buf_2
+xbufb5 b5 bin5 vdd 0 sg13g2_buf_2
+xbufb6 b6 bin6 vdd 0 sg13g2_buf_2
+xbufb7 b7 bin7 vdd 0 sg13g2_buf_2
+xbufb8 b8 bin8 vdd 0 sg13g2_buf_2
 
-* hold 2.7 ns into the window (a 5 ns burst), or 50 ns in for the settled level
-VSHORT SHORTSOURCE 0 pwl(0 0 12.7n 0 12.8n {vdd})
-VLONG LONGSOURCE 0 pwl(0 0 60n 0 60.1n {vdd})
-RSHORT SHORTSOURCE SHORTIN 50
-RLONG LONGSOURCE LONGIN 50
-XSHORT HOLDSHORT SHORTIN VDD VSS sg13g2_buf_4
-XSHORTB HOLDSHORTB HOLDSHORT VDD VSS sg13g2_inv_4
-XLONG HOLDLONG LONGIN VDD VSS sg13g2_buf_4
-XLONGB HOLDLONGB HOLDLONG VDD VSS sg13g2_inv_4
+* PA model: a 5 ns burst from 100 ns and a 50 ns burst from 200 ns
+* The RF follows PA_EN by 1 ns with 1 ns ramps. The first 100 ns let the base
+* bias settle from the operating point, which leaves VB some 10 mV off.
+vrf rfenvelope 0 pwl(0 0 101n 0 102n 1 106n 1 107n 0 201n 0 202n 1 251n 1 252n 0)
 
-* sample-and-holds
-XBIGSHORT BIG OUTBIGSHORT HOLDSHORT HOLDSHORTB VBP VDD VSS sh
-XBIGLONG BIG OUTBIGLONG HOLDLONG HOLDLONGB VBP VDD VSS sh
-XSMALLSHORT SMALL OUTSMALLSHORT HOLDSHORT HOLDSHORTB VBP VDD VSS sh
-XSMALLLONG SMALL OUTSMALLLONG HOLDLONG HOLDLONGB VBP VDD VSS sh
+* window: BLANK falls at PA_EN + 2.5 ns and rises just after HOLD
+vbl blpad 0 pwl(0 {vdd} 102.5n {vdd} 102.6n 0 105.35n 0 105.45n {vdd}
++ 202.5n {vdd} 202.6n 0 250.35n 0 250.45n {vdd})
+rvbl blpad blin 50
+xbufbl blank blin vdd 0 sg13g2_buf_2
 
-* comparator input during the window: C_IN in series with the floating preamp input
-XLOAD1 OUTBIGSHORT 0 cap_cmim w=6.3u l=6.3u
-XLOAD2 OUTBIGLONG 0 cap_cmim w=6.3u l=6.3u
-XLOAD3 OUTSMALLSHORT 0 cap_cmim w=6.3u l=6.3u
-XLOAD4 OUTSMALLLONG 0 cap_cmim w=6.3u l=6.3u
+* hold from the fall of PA_EN + 0.2 ns
+vhold holdpad 0 pwl(0 0 105.2n 0 105.3n {vdd} 145n {vdd} 145.1n 0 250.2n 0 250.3n {vdd})
+rvhold holdpad holdin 50
+xbufhold hold holdin vdd 0 sg13g2_buf_4
+xbufholdb holdb hold vdd 0 sg13g2_inv_4
 
-.nodeset v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
+* auto-zero until the window opens
+vaz azpad 0 pwl(0 {vdd} 102.4n {vdd} 102.5n 0 145n 0 145.1n {vdd} 202.4n {vdd} 202.5n 0)
+rvaz azpad azin 50
+xbufaz az azin vdd 0 sg13g2_buf_1
+xbufazb azb az vdd 0 sg13g2_inv_1
+vstrobe strobe 0 0
+
+* host reference behind 10 ohm, board coupler behind 25 ohm, 90 degrees apart
+bref refemf 0 v = {emfref}*cos(2*pi*{freq}*time)
+rhost refemf refin 10
+brf rfemf 0 v = {emfrf}*v(rfenvelope)*sin(2*pi*{freq}*time)
+rrf rfemf rfin 25
+
+* front end
+xbias iref en vbn vbp vcm vcmc vdd 0 bias
+xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
+xrnrf rfm brf hisel blank vcm 0 rangenet
+xrntn tone btn hisel blank vcm 0 rangenet
+xdet brf btn vbn outrf outtn vdd 0 detpair
+
+* sample-and-holds and their comparator load
+xshrf outrf shrf hold holdb vbp vdd 0 sh
+xshtn outtn shtn hold holdb vbp vdd 0 sh
+xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+xpreamp pip pin pop pon vbp vdd 0 preamp
+xlatch lip lin strobe en cmp ready vdd 0 latch
 
 .control
-save v(XBIGSHORT.FOLLOW) v(OUTBIGSHORT) v(OUTBIGLONG) v(OUTSMALLSHORT) v(OUTSMALLLONG)
-tran 10p 70n
-let slope = deriv(v(XBIGSHORT.FOLLOW))
-meas tran slew max slope from=10n to=13n
-meas tran rest_big find v(OUTBIGSHORT) at=9n
-meas tran rest_small find v(OUTSMALLSHORT) at=9n
-meas tran held_big find v(OUTBIGSHORT) at=20n
-meas tran settled_big find v(OUTBIGLONG) at=65n
-meas tran held_small find v(OUTSMALLSHORT) at=20n
-meas tran settled_small find v(OUTSMALLLONG) at=65n
+save v(outrf) v(outtn) v(xshrf.follow) v(xshtn.follow) v(shrf) v(shtn)
+tran 5p 260n 0 5p
+
+* slew in the 5 ns burst's window
+let slope = deriv(v(xshrf.follow))
+let detslope = deriv(v(outrf))
+meas tran slew max slope from=102.5n to=105.2n
+meas tran detslew max detslope from=102.5n to=105.2n
 let slew_mv_ns = slew * 1e-6
+let det_slew_mv_ns = detslew * 1e-6
+
+* rest and peak levels of this corner
+meas tran rest_det find v(outrf) at=99n
+meas tran early_det find v(outrf) at=90n
+meas tran peak_det max v(outrf) from=102.5n to=105.2n
+meas tran rest_follow find v(xshrf.follow) at=99n
+meas tran rest_big find v(shrf) at=99n
+meas tran rest_small find v(shtn) at=99n
+meas tran held_big find v(shrf) at=115n
+meas tran held_small find v(shtn) at=115n
+meas tran before_big find v(shrf) at=199n
+meas tran before_small find v(shtn) at=199n
+meas tran settled_big find v(shrf) at=258n
+meas tran settled_small find v(shtn) at=258n
 let held_big_mv = (held_big - rest_big) * 1000
-let settled_big_mv = (settled_big - rest_big) * 1000
 let held_small_mv = (held_small - rest_small) * 1000
-let settled_small_mv = (settled_small - rest_small) * 1000
+let settled_big_mv = (settled_big - before_big) * 1000
+let settled_small_mv = (settled_small - before_small) * 1000
 let held_ratio = held_big_mv / held_small_mv
+let det_step_mv = (peak_det - rest_det) * 1000
+
 echo "slew_mv_ns = $&slew_mv_ns"
+echo "det_slew_mv_ns = $&det_slew_mv_ns"
+echo "rest_det_v = $&rest_det"
+let drift_mv = (rest_det - early_det) * 1000
+echo "rest_drift_mv = $&drift_mv"
+echo "det_step_mv = $&det_step_mv"
+echo "rest_follow_v = $&rest_follow"
 echo "held_big_mv = $&held_big_mv"
 echo "settled_big_mv = $&settled_big_mv"
 echo "held_small_mv = $&held_small_mv"
