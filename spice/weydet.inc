@@ -4,7 +4,9 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 EOC ERR VDD VSS
 
 * Input pins
-xpa_en_pin PA_EN_B PA_EN VDD VSS sg13g2_buf_2
+* PA_EN is gated with EN at the pin, so the PA's pulses do not clock the phases
+* and the control while the IP sleeps.
+xpa_en_pin PA_EN_B PA_EN EN_B VDD VSS sg13g2_and2_2
 xclk_pin CLK50K_B CLK50K VDD VSS sg13g2_buf_1
 xstart_pin START_B START VDD VSS sg13g2_buf_1
 xrst_pin RST_N_B RST_N VDD VSS sg13g2_buf_1
