@@ -59,8 +59,12 @@ CLOADR err 0 5f
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 .save v(eoc) v(err) i(vdd) v(refin) v(ref_src)
 
-* The drawn pair keeps the kit's HBT self-heating. Its thermal nodes are set, because
-* at ff_hot they reach NaN in the first Newton steps and the operating point fails.
+* operating point
+* The hold flip-flop, the strobe, READY and the flip-flop's clear form a loop, and at
+* ss_cold the solver falls into its balanced point unless the flip-flop starts cleared.
+* The drawn pair keeps the kit's HBT self-heating, and at ff_hot the operating point
+* converges only with its thermal nodes started at zero.
+.ic v(xdut.xcore.xphases.holdq)=0 v(xdut.xcore.xphases.xholdff.net5)=0
 .nodeset v(xdut.xcore.xdet.xqrf.t)=0 v(xdut.xcore.xdet.xqtn.t)=0
 
 .tran 1p 1u 0 12p

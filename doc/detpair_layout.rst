@@ -79,3 +79,13 @@ tt, so the drawn wiring adds about 0.05 mV.
 
 One mismatch sample takes 6.6 CPU seconds, so the 50 samples take about
 5.5 CPU minutes.
+
+Self-heating
+------------
+
+The schematic sets selft=0 on both npn13G2, but the extracted netlist names
+only the device and its emitter count, so every run on the drawn pair keeps
+the kit's default self-heating. At 15 uW a side this lifts the junctions by
+about 0.2 K and moves no figure that we could see. It does make the operating
+point harder to find: the conversion at ff_hot and the sleep bench start the
+two thermal nodes at zero with a node set, without which they found none.

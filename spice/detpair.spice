@@ -9,8 +9,10 @@ xrbrf VB BRF VSS rppd w=0.5u l=19u b=0 $ 10 kohm, passes 2.4 GHz behind 120 fF
 xrbtn VB BTN VSS rppd w=0.5u l=19u b=0 $ 10 kohm, as the RF side
 
 * detectors
-* Self-heating is off. 15 uW lifts the junction by 0.2 K, and the model's
-* thermal node is a known solver hazard at zero current and in the cold.
+* Self-heating is off here. 15 uW lifts the junction by 0.2 K, and the model's
+* thermal node is a known solver hazard at zero current and in the cold. The
+* extracted pair carries no selft, so the signed-off runs keep the kit's
+* self-heating, and the benches of the whole circuit start its thermal nodes at 0.
 xqrf VDD BRF OUTRF VSS npn13G2 Nx=1 selft=0 $ one emitter, so both sides load the range nets alike
 xqtn VDD BTN OUTTN VSS npn13G2 Nx=1 selft=0 $ one emitter, as the RF side
 
