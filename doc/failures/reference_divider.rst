@@ -13,12 +13,16 @@ Cause
 
 First fix, and what it broke
   41 pF of coupling brought the divider to 1.4%. The wake bench then missed
-  2 us at every corner (3.1 to 3.2 us, benches/wake.sp), because VCM, a
-  current into a resistor, has to charge every coupling capacitor through its
-  bias resistor from sleep.
+  2 us at every corner (3.1 to 3.2 us, benches/wake.sp), because REFC has to
+  charge the coupling capacitor through its 5 kohm bias resistor from sleep.
+  The coupling went back to 20 pF.
 
 Fix
-  The reference coupling stays at 20 pF and the RF coupling is 5.1 pF, both
-  biased from VCM through 5 kohm, and VCM runs at 60 uA into 5.8 kohm. wake is
-  1.53, 1.79 and 1.29 us at tt, ss_cold and ff_hot. The divider loss is
-  booked in the REFIN loading term of the budget.
+  The coupling is 41 pF and its bias resistor 2.5 kohm, so REFC settles in
+  about 100 ns. wake is 1.37, 1.60 and 1.16 us at tt, ss_cold and ff_hot
+  (signoff sim, wake, schematic). An AC run of the attenuator showed that
+  taking the bootstrap capacitors or the leg switches off REFC changes the
+  remaining loss little: it is the host's 10 ohm against the ladder's own
+  input resistance, which falls to about 350 ohm at code 511. atten_ladder
+  puts the reference node 1.9% low with one leg on, 3.1% at code 161 and
+  4.4% at code 511. That loss is booked as the REFIN loading term.
