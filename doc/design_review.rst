@@ -1,10 +1,13 @@
 Design review record
 ====================
 
-This table keeps the findings of the review of the plan and of the second
-review of the plan, how each was fixed, and the run or test that covers it.
-A result says which run made it and whether it comes from the schematic, the
-model or an extracted layout. "Not yet run" means exactly that.
+This record keeps the findings of the review of the plan, of the second
+review of the plan and of the review of the first landed circuit, how each
+was fixed, and the run or test that covers it. A result says which run made
+it and whether it comes from the schematic, the model or an extracted
+layout. "Not yet run" means exactly that. "CI run" is `signoff run` of the
+revision that carries this record, on schematic transistors with the
+detector pair extracted from its drawn layout.
 
 Findings of the first review
 ----------------------------
@@ -22,7 +25,7 @@ Findings of the first review
      - One npn13G2 per side has a static offset of 3.7 mV sigma (10% area draw), 16 mV 3-sigma at the input
      - breaks detector_mismatch
      - The comparator auto-zeros on both S/H outputs at rest and compares increments. detector_mismatch measures the increment's mismatch and prints static_mv beside it
-     - detector_mismatch, 50 samples at tt (schematic): 3-sigma 0.02 to 0.86 mV against 1.5 mV (mean 0.44, sigma 0.14), static_mv sigma 3.9 mV; met
+     - detector_mismatch, 50 samples at tt: CI run, drawn pair extracted: 3-sigma -0.48 to +0.30 mV against 1.5 mV (mean -0.09, sigma 0.13 mV), static_mv sigma 3.6 mV; pair_mismatch on the drawn pair alone (signoff run signoff/detpair.toml): 3-sigma -0.45 to +0.24 mV against 1.5 mV; met
    * - 2
      - A slow detector holds a quarter of its value in a 5 ns burst, and the RF starts later than the tone
      - breaks model_error
@@ -32,7 +35,7 @@ Findings of the first review
      - C_SH hands back part of the previous trial at 50% duty
      - margin risk
      - The S/H returns to rest before each auto-zero, and the follower isolates C_H from C_SH
-     - conversion decks (ten trials at 50% duty): codes 171 to 173 for 161 and 341 to 343 for 323 at tt and ff_hot, no MSB flip. The 6% excess matches the tone's shortfall, so carry-over is not separated from it yet
+     - conversion decks (ten trials at 50% duty): codes 167 for 161 and 331 to 333 for 322.6 at every corner (signoff sim, -4 dBm), no MSB flip. Carry-over is not separated from the remaining REFIN loss yet
    * - 4
      - The worst point is 43 mV at the base, not 50 mV
      - likely breaks model_error
@@ -41,13 +44,13 @@ Findings of the first review
    * - 5
      - An on-chip 50 ohm termination moves the RF level by +0.37 and -0.42 dB over corners
      - likely breaks conversion_corners
-     - RFIN is high impedance, R_M = R' - 25 ohm is rppd like the ladder
-     - conversion_corners at ss_cold and ff_hot: +0.48 to +0.52 dB at ff_hot, +0.53 to +0.62 dB at tt, +0.73 and +0.92 dB at ss_cold (low and high range); missed at ss_cold, open
+     - RFIN is high impedance, R_M = R - 25 ohm is rppd like the ladder, behind two copies of the leg switch
+     - conversion_corners: CI run, drawn pair extracted: +0.22 to +0.32 dB at -4 dBm in both ranges at tt, ss_cold and ff_hot (codes 331 to 333 for 322.6 and 167 for 161), against +0.48 to +0.92 dB before; met
    * - 6
      - Output offset storage leaves latch offset over preamp gain, so 0.5 mV fails in the worst of 30
      - likely breaks comparator_offset
-     - Two preamp stages, gain 16 or more at ff_hot, auto-zero at least 10 ns
-     - comparator_offset, 30 samples at tt (schematic): -1.05 to +1.75 mV, mean +0.38, sigma 0.65 mV. Missed, open
+     - Three preamp stages (gain 31), a latch with a biased tail and 4u/0.5u regenerative pairs, auto-zero at least 10 ns
+     - comparator_offset, 30 samples at tt: CI run: -0.225 to +0.225 mV, mean -0.01 mV, sigma 0.11 mV, none outside 0.5 mV; met. See doc/failures/comparator_offset.rst
    * - 7
      - A one-pulse ambiguity of the rate count near every divider boundary
      - breaks control_sar_clock_min or max
@@ -61,26 +64,26 @@ Findings of the first review
    * - 9
      - A mid-rail transmission gate has a dead band at ss, 1.14 V and -40 C
      - likely breaks the high range at ss_cold
-     - The plan's NMOS-dominant switches were not enough (see below). The reference switches are bootstrapped from their own leg nodes
-     - benches/review/atten_ladder.sp: bootstrapped switch 35 to 112 ohm at ss_cold against 3.3 kohm for the plain gate (benches/review/atten_switch.sp); ladder error at code 161 -1.0% at tt and -3.4% at ss_cold (atten_ladder)
+     - The reference switches are bootstrapped from their own leg nodes, and the RF path carries the same switch
+     - benches/review/atten_switch.sp: bootstrapped switch 35 to 112 ohm against 194 ohm to 3.3 kohm for the plain gate over the corners and crossings; ladder error at code 161 +0.4 to +1.4% at tt (benches/review/atten_ladder.sp, schematic)
    * - 10
      - REFIN loading by the ladder costs about 1.5% at code 161
      - margin risk
-     - Booked as its own term. The coupling cap is 41 pF, against 0.6 pF of switch junctions on REFC
-     - benches/review/atten_ladder.sp: REFIN loss 1.3 to 1.5% at code 0 and 3.3 to 3.6% at code 161 (ss_cold, tt), more than the 1.5% booked (atten_ladder); open, see doc/failures/reference_divider.rst
+     - Booked as its own term. The coupling is 41 pF behind 2.5 kohm of bias
+     - benches/review/atten_ladder.sp (schematic): the reference node 1.9% low with one leg on, 3.1% at code 161 and 4.4% at code 511 at tt, set by the host's 10 ohm against the ladder's input resistance; booked, see doc/failures/reference_divider.rst
    * - 11
      - Droop arithmetic slip
      - arithmetic
      - Leakage under 50 pA on 1 pF
-     - droop at 85 C: 0.03 to 0.27 mV over 20 us at 85 C, ff_hot worst; met
+     - droop at 85 C: CI run: 0.03 to 0.35 mV over 20 us, ff_hot worst; met
    * - 12
      - Long 2.4 GHz transients put CI's time at risk
      - margin risk
-     - Decks save only what they measure, the logic runs in d_cosim
-     - CPU time of each bench in the README: one conversion takes 1250 to 1320 s; the whole of CI 39 minutes on 8 cores (README)
+     - Decks save only what they measure, the logic runs in d_cosim, the conversion runs 1 us with a 12 ps maximum step and no output pin buffers, and comparator_offset is a search of eight trials
+     - CPU time of each bench and of the whole CI run in the README: one conversion 562 to 692 s, the whole of CI 26 minutes on 8 cores and 2.93 CPU-hours in a clean clone
 
-Cases of the second review
---------------------------
+Cases of the second review of the plan
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -100,14 +103,145 @@ Cases of the second review
      - The S/H followers slew at 20 mV/ns, so strong 5 ns bursts all look equal
      - breaks model_error
      - Each follower carries about 170 uA, at least 150 mV/ns into its load
-     - benches/review/sh_slew.sp at ff_hot: 222 mV/ns at tt, 324 mV/ns at ff_hot, 133 mV/ns at ss_cold (own row review_follower_slew, missed at ss_cold, open)
+     - benches/review/sh_slew.sp, driven from the detector pair at the top of the high range: CI run: 222, 259 and 207 mV/ns at tt, ss_cold and ff_hot, against 133 mV/ns at ss_cold with the old drive (own row review_follower_slew)
    * - 3
      - With TEST_DIV1 a conversion from sleep ends before the core has woken
      - wrong code with ERR low
      - CMP_EN stays low until the second CLK50K edge after EN rises, in both modes
-     - tests/cases/cosim_smoke.sp (CMP_EN at the first PA_EN fall after the second edge); the conversion deck supplies two quick edges: CMP_EN rises at 50.3 ns, the first PA_EN fall after the CLK50K edges at 5 and 15 ns; the RTL holds it low until the second edge in both modes
+     - tests/cases/cosim_smoke.sp (CMP_EN at the first PA_EN fall after the second edge); the conversion deck supplies two quick CLK50K edges at 2 and 6 ns and a short PA_EN pulse at 8 ns, which arms CMP_EN, so the train's first pulse from 20 ns is compared; the RTL holds it low until the second edge in both modes
    * - 4
      - With a divider above 1, an unmarked pulse starts a hold that no comparison ends
      - wrong bits
      - WIN, HOLD, STROBE and AZ act only for the pulse marked by CMP_EN
-     - benches/review/phases_div4.sp: no WIN, HOLD or STROBE above 2 mV and AZ at 1.12 V or more on unmarked pulses at every corner; t_W 2.15 to 2.96 ns (own rows review_unmarked_* and review_window_delay)
+     - benches/review/phases_div4.sp: no WIN, HOLD or STROBE above 2 mV and AZ at 1.12 V or more on unmarked pulses at every corner; t_W 2.05 to 2.96 ns over the corners and crossings (own rows review_unmarked_* and review_window_delay, nominal sample)
+
+Cases of the review of the first landed circuit
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 1
+     - Auto-zero glitch at the hold edge, where AZEND can fall before HOLD rises
+     - margin risk, not seen at tt
+     - None needed so far. AZEND falls 10 to 20 ps ahead of HOLD, and one more buffer on HOLD (a copy in a scratch deck) lifts AZ to 0.17 to 0.19 V, so the margin is under one gate delay
+     - phases_div4, figure az_glitch_v (schematic): 9.1, 6.0 and 12.3 mV at tt, ss_cold and ff_hot, 5.5 to 9.2 mV at the crossings, at most 12.4 mV over 5 mismatch samples at ss_cold and at ff_hot_low; never above 0.1 V, so no row was added. Already handled
+   * - 2
+     - Latch sized on the wrong pair, preamp gain a fifth of what was assumed
+     - breaks comparator_offset
+     - The dominant term was the switched latch tail, which kicked both latch inputs by 0.35 V and pushed the preamp's output stage out of its linear range. The tail is a biased 40 uA source, the regenerative pairs are 4u/0.5u, and a third preamp stage brings the gain to 31
+     - comparator_offset, 30 samples at tt: CI run: -0.225 to +0.225 mV, mean -0.01 mV, sigma 0.11 mV, none outside 0.5 mV. Nominal +0.025 mV at tt and -0.025 mV at ff_hot (signoff sim, schematic). The +0.38 mV mean of the old run was the same kick acting on each sample's stored offset. Fixed
+   * - 3
+     - The clamped tone leaks into the tone detector's rest near the top of each range at ss_cold
+     - conversion error of one sign
+     - VCM 0.19 V and 48u clamps (about 12 ohm at tt)
+     - detector_mismatch at code 511, nominal (signoff sim, schematic): rest shift static_mv -0.15 to -0.21 mV against -0.63 and -1.43 mV before, increment offset -0.04 to -0.10 mV against +0.34 to +1.38 mV. Range tops at ss_cold: -10 and 0 dBm in the low range and +6 dBm in the high range read +0.30, -0.01 and +0.01 dB, -1 dBm in the low range +0.28 dB (code 471, where the old design went to 511), +5 dBm in the high range +0.38 dB (signoff sim and the same decks by hand, one revision earlier, see the README). Fixed, see doc/failures/tone_rest_leak.rst
+   * - 4
+     - The sleep bench holds PA_EN low, while in use the PA keeps pulsing
+     - stretch row at risk
+     - PA_EN is gated with EN at the pin (an AND2 in place of the pin buffer), so the pulses stop there while the IP sleeps. It delays a rising PA_EN by 30 ps more than the buffer
+     - sleep, PA_EN at 10 MHz through 50 ohm with REFIN running, averaged over ten whole periods, the host's IREF not counted: 1.54 uA at ff_hot before the gate (signoff sim); CI run with the gate: 0.17, 0.02 and 0.82 uA at tt, ss_cold and ff_hot, all at 85 C. Fixed
+   * - 5
+     - The follower slew bench drove every corner from the fast corner's level
+     - wrong row at ss_cold
+     - sh_slew drives both S/Hs from the detector pair, bias, attenuator and range nets at +6 dBm in the high range, at each corner's own levels. The follower is unchanged
+     - review_follower_slew: CI run: 222, 259 and 207 mV/ns at tt, ss_cold and ff_hot, against 133 mV/ns at ss_cold with the old drive. Fixed at the corners; at the crossing ff_hot_wcs 129 mV/ns, listed below
+   * - 6
+     - Absolute VCM at ss_cold costs the bootstrapped switches their overdrive
+     - breaks the high range at ss_cold
+     - VCM is 60 uA into 3.2 kohm (0.19 V at tt), and the RF path carries two copies of the leg switch, so both paths lose the same on-resistance
+     - benches/review/atten_ladder.sp (schematic): tone error at code 161 -2.75% at tt and -3.23% at ss_cold, at code 511 -3.46% and -3.93%, against -4.5/-6.6% and -5.5/-7.2% before; most of what remains is REFIN loading. conversion at ss_cold: CI run: +0.28 dB (low range) and +0.32 dB (high range) at -4 dBm, against +0.73 and +0.92 dB before. Fixed
+   * - 7
+     - A wrong figure in a comment: the RF coupling's loss booked at 0.02%
+     - documentation
+     - The comment now gives only the coupling's 13 ohm in series. Its loss with the bias resistor and the next load (about 0.7% in the low range and 1.4% in the high range) is inside atten_ladder's relative figure and is booked there
+     - Read in spice/atten.spice. Fixed
+   * - 8
+     - The window delay in a mismatch run
+     - minor
+     - The note now says that the ramp current mirrors the host's IREF, so no rppd enters t_W
+     - phases_div4, 5 mismatch samples at ss_cold (signoff sim, schematic): t_W 2.908 to 3.019 ns, sigma 41 ps, one sample of five above the 3.0 ns of review_window_delay, which is judged on the nominal sample (2.96 ns). Still open: the window has 40 ps of margin at ss_cold
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings that
+the specification's ranges allow, with `signoff sim
+crossings/weydet_crossings.toml BENCH --corner NAME` (schematic, detector
+pair extracted). ss_cold is itself the slow and cold crossing and runs in CI.
+The three others are ff_hot_low (ff, 85 C, 1.14 V, bcs passives and HBT),
+ss_cold_bcs (ss, -40 C, 1.14 V, bcs) and ff_hot_wcs (ff, 85 C, 1.26 V, wcs).
+The conversion and comparator_offset were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 18 24
+
+   * - Bench, figure
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_hot_wcs
+     - Rows
+   * - detector_mismatch, nominal offset and static_mv
+     - -0.059 and -0.177 mV
+     - -0.083 and -0.200 mV
+     - -0.149 and -0.129 mV
+     - the row is a 3-sigma over 50 samples at tt, not judged here
+   * - wake, settle_us
+     - 1.161
+     - 1.139
+     - 1.621
+     - wake holds (2 us)
+   * - headroom, vbc_v low and high range
+     - 0.030 and 0.006 V
+     - 0.030 and 0.006 V
+     - 0.011 and -0.029 V
+     - base_headroom holds (0.15 V)
+   * - headroom, base_mv low and high range
+     - 123.4 and 103.3
+     - 123.2 and 103.1
+     - 121.4 and 89.9
+     - base_swing holds (160 mV)
+   * - phases_div4, t_w_ns
+     - 2.050
+     - 2.502
+     - 2.599
+     - review_window_delay holds (2.0 to 3.0 ns)
+   * - phases_div4, unmarked WIN, HOLD, STROBE and AZ
+     - at most 2 mV, AZ at least 1.119 V
+     - same
+     - same, AZ at least 1.237 V
+     - review_unmarked_* hold
+   * - atten_switch, bootstrapped and plain gate, worst
+     - 52 and 404 ohm
+     - 112 and 3278 ohm
+     - 35 and 194 ohm
+     - no row
+   * - sh_slew, slew_mv_ns
+     - 209
+     - 370
+     - 129
+     - review_follower_slew misses at ff_hot_wcs
+   * - droop, droop_mv
+     - 0.783
+     - 0.011
+     - 0.839
+     - droop holds (1 mV)
+
+At ss_cold_bcs the phases bench first found no operating point, because the
+loop through the hold flip-flop, the strobe, READY and the flip-flop's clear
+fell into its balanced point. phases_div4, comparator_offset and conversion
+now start that flip-flop cleared with `.ic`. The conversion at ss_cold needed
+it as well, once the comparator's latch had its biased tail.
+
+The follower slew at ff_hot_wcs is listed, not mended. The detector's step
+there is only 40 mV in the 5 ns burst, and the follower reaches 0.62 to 0.68
+of the detector's own slope at all three crossings, so the figure follows the
+input step rather than a slew limit of the follower. The row's 150 mV/ns is
+our own and stays as it is.
