@@ -156,7 +156,7 @@ Cases of the review of the first landed circuit
      - Absolute VCM at ss_cold costs the bootstrapped switches their overdrive
      - breaks the high range at ss_cold
      - VCM is 60 uA into 3.2 kohm (0.19 V at tt), and the RF path carries two copies of the leg switch, so both paths lose the same on-resistance
-     - benches/review/atten_ladder.sp (schematic): tone error at code 161 -2.75% at tt and -3.23% at ss_cold, at code 511 -3.46% and -3.93%, against -4.5/-6.6% and -5.5/-7.2% before; most of what remains is REFIN loading. conversion at ss_cold: CI run: +0.28 dB (low range) and +0.32 dB (high range) at -4 dBm, against +0.73 and +0.92 dB before. Fixed
+     - benches/review/atten_ladder.sp (signoff sim at tt and ss_cold, schematic, this revision): tone error at code 161 -2.75% at tt and -3.23% at ss_cold, at code 511 -3.46% and -3.93%, against -4.5/-6.6% and -5.5/-7.2% before. The ladder's own error at codes 161 to 511 is -0.35 to +1.43%, and the REFIN loss 2.9 to 4.4%, so most of what remains is REFIN loading. conversion at ss_cold: CI run: +0.28 dB (low range) and +0.32 dB (high range) at -4 dBm, against +0.73 and +0.92 dB before. Fixed
    * - 7
      - A wrong figure in a comment: the RF coupling's loss booked at 0.02%
      - documentation
