@@ -4,7 +4,10 @@ Blocks and their ports
 Every analog block is one subcircuit in ``spice/NAME.spice``. The supplies come
 last in every port list. The core (``spice/weydet_core.inc``) wires the blocks
 together, and the top (``spice/weydet.inc``) adds the conversion control, which
-runs in ngspice through d_cosim, with kit buffers on both sides of the bridges.
+runs in ngspice through d_cosim. Kit cells drive every input of the control and
+every control line into the core (PA_EN through an AND2 with EN, so the PA's
+pulses stop at the pin in sleep). CODE, EOC and ERR leave straight from the
+bridge, which stands for the control's own output cells.
 
 Bias distribution
 -----------------
@@ -18,7 +21,7 @@ Net       Meaning
 ========  ==========================================================
 VBN       NMOS gate: ``sg13_lv_nmos w=2u l=2u`` sinks 5 uA (Vds >= 0.15 V)
 VBP       PMOS gate: ``sg13_lv_pmos w=4u l=2u`` sources 5 uA from VDD
-VCM       0.35 V, ladder common mode, decoupled on chip
+VCM       0.19 V, ladder common mode, decoupled on chip
 VCMC      0.35 V, comparator auto-zero level, decoupled on chip
 ========  ==========================================================
 
