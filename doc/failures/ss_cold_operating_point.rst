@@ -21,3 +21,26 @@ Fix
   levels. The shunt is gone from the comparator deck. phases_div4 at ss_cold,
   the conversion at ss_cold and the nominal comparator_offset at tt now reach
   their operating points.
+
+The hold flip-flop's loop
+=========================
+
+What failed
+  phases_div4 at the crossing ss_cold_bcs (ss, -40 C, 1.14 V, bcs passives),
+  the nominal comparator_offset at ss_cold, and the conversion at ss_cold
+  once the latch had its biased tail, stopped in the operating point with
+  every node NaN. The log also showed the HBT's "temperature limiting
+  function received NaN", which pointed first at the drawn pair's
+  self-heating, but the conversion with selft=0 put back in the extracted
+  pair failed the same way.
+
+Cause
+  The hold flip-flop, the strobe, the latch's READY and the flip-flop's clear
+  form a loop, and the solver fell into its balanced point. Node sets alone
+  did not move it.
+
+Fix
+  The three benches start the flip-flop cleared (its Q and its slave node at
+  0 V) with .ic, which holds only for the operating point. All three then
+  converge. The conversion at ff_hot also needs the drawn pair's two thermal
+  nodes started at 0 V with a node set.
