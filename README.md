@@ -114,8 +114,9 @@ CPU seconds are those of one run in the CI run of this revision.
 | pair_mismatch (detpair.toml) | the drawn pair alone, with bias and S/H loads | offset_mv | 7 to 14 s | 50 |
 
 The whole `bash .ci/run` in a clean clone with an empty HOME took 26 minutes of wall time on 8
-cores and 176 CPU-minutes (2.93 CPU-hours, user and system, from the shell's `times`), of which
-the benches' runs were 175 minutes: conversion 92, comparator_offset 21, detector_mismatch 19,
+cores and 176 CPU-minutes (2.93 CPU-hours, user and system, from the shell's `times`), and 23
+minutes and 158 CPU-minutes when repeated on the same revision with the machine otherwise idle.
+Every figure was the same in both runs. In the first, the benches' runs were 175 minutes: conversion 92, comparator_offset 21, detector_mismatch 19,
 sleep 23, sh_slew 8, pair_mismatch 8, the rest 4. No single run took more than 12 minutes.
 
 The conversion's maximum step is 12 ps. At tt and ss_cold (-4 dBm, high range) 8, 12 and 16 ps
