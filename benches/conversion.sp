@@ -62,8 +62,8 @@ CLOADR err 0 5f
 * operating point
 * The hold flip-flop, the strobe, READY and the flip-flop's clear form a loop, and at
 * ss_cold the solver falls into its balanced point unless the flip-flop starts cleared.
-* The drawn pair keeps the kit's HBT self-heating, and at ff_hot the operating point
-* converges only with its thermal nodes started at zero.
+* The drawn pair keeps the kit's HBT self-heating. At ff_hot, before the flip-flop was
+* started cleared, the operating point failed until its thermal nodes started at zero.
 .ic v(xdut.xcore.xphases.holdq)=0 v(xdut.xcore.xphases.xholdff.net5)=0
 .nodeset v(xdut.xcore.xdet.xqrf.t)=0 v(xdut.xcore.xdet.xqtn.t)=0
 
