@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// Conversion control of the weydet peak power detector. A START edge latches HI and TEST_DIV1
-// and raises EN, and once two CLK50K edges have let the bias settle, CMP_EN marks the PA_EN
-// pulses whose falling edge is compared. Every READY from the comparator then clocks the SAR,
-// and the tenth clock latches CODE, raises EOC and drops EN. A watchdog of 50 CLK50K periods
-// ends a conversion that PA_EN starves, with ERR.
+// Conversion control of the weydet peak power detector. After START raises EN and the bias
+// settles, we count PA_EN pulses over 25 CLK50K periods and pick the divider D (1, 4, 16 or 64)
+// that puts the SAR clock between 40 and 160 kHz. CMP_EN then marks every D-th pulse, each
+// READY clocks the SAR, and the tenth clock latches CODE, raises EOC and drops EN. A watchdog
+// of 50 CLK50K periods ends a conversion that PA_EN starves, with ERR.
 module weydet_ctrl (
   input  logic       PA_EN,
   input  logic       CLK50K,
@@ -26,6 +26,21 @@ module weydet_ctrl (
   localparam int WAKE_EDGES     = 2;
   localparam int WATCHDOG_EDGES = 50;
 
+  // Rate count window in CLK50K periods, opened on the third CLK50K edge of a conversion.
+  // The count limits are the pulses that a 160, 640 and 2560 kHz train gives in the window.
+  localparam int WINDOW_PERIODS = 25;
+  localparam int OPEN_EDGE      = 3;
+  localparam int CLOSE_EDGE     = OPEN_EDGE + WINDOW_PERIODS;
+  localparam int LIMIT_4        = WINDOW_PERIODS * 16 / 5;
+  localparam int LIMIT_16       = 4 * LIMIT_4;
+  localparam int LIMIT_64       = 16 * LIMIT_4;
+
+  // Rate count states, Gray coded so that the pair crosses into the PA_EN domain one bit at a time
+  localparam logic [1:0] RATE_REST    = 2'b00;
+  localparam logic [1:0] RATE_COUNT   = 2'b01;
+  localparam logic [1:0] RATE_DONE    = 2'b11;
+  localparam logic [1:0] RATE_RESTART = 2'b10;
+
   logic       started;
   logic       start_phase;
   logic       divide_by_one;
@@ -39,10 +54,21 @@ module weydet_ctrl (
   logic       clock_phase;
   logic       awake;
 
+  logic [1:0]  rate_state;
+  logic [1:0]  rate_sync_first, rate_sync;
+  logic [10:0] rate_count;
+  logic [1:0]  divider_log;
+  logic [5:0]  divider_last;
+  logic        rate_ready;
+  logic        rate_epoch;
+  logic [5:0]  skip_count;
+  logic        compared;
+
   logic [8:0] trial;
   logic [8:0] pointer;
   logic [8:0] resolved;
   logic       sar_phase;
+  logic       sar_epoch;
   logic       first_clock;
 
   // Conversion request
@@ -101,27 +127,121 @@ module weydet_ctrl (
 
   assign awake = (wake_count == 2'(WAKE_EDGES));
 
+  // Rate count window
+  // A START in the middle of a conversion sends the state back to rest, through RATE_RESTART
+  // when the count was done, so the PA_EN side sees every step and a fresh count follows.
+  always_ff @(posedge CLK50K or posedge idle)
+    if (idle)
+      rate_state <= RATE_REST;
+    else if (clock_phase != start_phase)
+      rate_state <= (rate_state == RATE_DONE) ? RATE_RESTART : RATE_REST;
+    else
+      case (rate_state)
+        RATE_REST:
+          if (!divide_by_one && awake && watchdog_count == 6'(OPEN_EDGE - 1))
+            rate_state <= RATE_COUNT;
+        RATE_COUNT:
+          if (watchdog_count == 6'(CLOSE_EDGE - 1))
+            rate_state <= RATE_DONE;
+        RATE_RESTART:
+          rate_state <= RATE_REST;
+        default:
+          ;
+      endcase
+
+  // Rate count and divider
+  // rate_state reaches the PA_EN domain through two flip-flops on each Gray bit. The count
+  // saturates at the last limit, and a count on a limit takes the larger divider.
+  always_ff @(posedge PA_EN or posedge idle)
+    if (idle) begin
+      rate_sync_first <= RATE_REST;
+      rate_sync       <= RATE_REST;
+      rate_count      <= '0;
+      rate_ready      <= 1'b0;
+      rate_epoch      <= 1'b0;
+      divider_log     <= '0;
+    end else begin
+      rate_sync_first <= rate_state;
+      rate_sync       <= rate_sync_first;
+      case (rate_sync)
+        RATE_COUNT: begin
+          rate_ready <= 1'b0;
+          if (rate_count != 11'(LIMIT_64))
+            rate_count <= rate_count + 11'd1;
+        end
+        RATE_DONE:
+          if (!rate_ready) begin
+            rate_ready <= 1'b1;
+            rate_epoch <= ~rate_epoch;
+            rate_count <= '0;
+            if (rate_count >= 11'(LIMIT_64))
+              divider_log <= 2'd3;
+            else if (rate_count >= 11'(LIMIT_16))
+              divider_log <= 2'd2;
+            else if (rate_count >= 11'(LIMIT_4))
+              divider_log <= 2'd1;
+            else
+              divider_log <= 2'd0;
+          end
+        default: begin
+          rate_ready <= 1'b0;
+          rate_count <= '0;
+        end
+      endcase
+    end
+
+  // D - 1 unmarked pulses between marked ones
+  always_comb
+    case (divider_log)
+      2'd0:    divider_last = 6'd0;
+      2'd1:    divider_last = 6'd3;
+      2'd2:    divider_last = 6'd15;
+      default: divider_last = 6'd63;
+    endcase
+
   // Compare enable
   // CMP_EN only changes at a falling edge of PA_EN, so it is steady through every pulse and
-  // high for a whole off-time before the first marked one. The rate count and the dividers
-  // are not built yet, so with TEST_DIV1 low CMP_EN stays low and the watchdog ends the
-  // conversion with ERR.
+  // high for a whole off-time before each marked one. The phases block samples CMP_EN on the
+  // same falling edge, so CMP_EN falls only after the marked pulse has ended. compared holds
+  // CMP_EN as it was through the pulse just ended, and gates the SAR at READY.
   always_ff @(negedge PA_EN or posedge idle)
-    if (idle)
-      CMP_EN <= 1'b0;
-    else if (divide_by_one && awake)
-      CMP_EN <= 1'b1;
+    if (idle) begin
+      CMP_EN     <= 1'b0;
+      compared   <= 1'b0;
+      skip_count <= '0;
+    end else begin
+      compared <= CMP_EN;
+      if (divide_by_one) begin
+        if (awake)
+          CMP_EN <= 1'b1;
+      end else if (!rate_ready) begin
+        CMP_EN     <= 1'b0;
+        skip_count <= '0;
+      end else if (CMP_EN) begin
+        if (divider_last != '0) begin
+          CMP_EN     <= 1'b0;
+          skip_count <= divider_last;
+        end
+      end else if (skip_count <= 6'd1) begin
+        CMP_EN     <= 1'b1;
+        skip_count <= '0;
+      end else
+        skip_count <= skip_count - 6'd1;
+    end
 
   // SAR
-  // pointer is one-hot on the bit under trial, and all zero before clock 1.
-  assign first_clock = (pointer == '0) || (sar_phase != start_phase);
+  // pointer is one-hot on the bit under trial, and all zero before clock 1. A new divider
+  // (rate_epoch) also starts the SAR again, so a restarted conversion takes ten fresh clocks.
+  assign first_clock = (pointer == '0) || (sar_phase != start_phase) || (sar_epoch != rate_epoch);
   assign resolved    = trial & ~(pointer & {9{~CMP}});
 
   always_ff @(posedge READY or posedge idle)
     if (idle) begin
-      trial   <= '0;
-      pointer <= '0;
-    end else if (CMP_EN) begin
+      trial     <= '0;
+      pointer   <= '0;
+      sar_epoch <= 1'b0;
+    end else if (compared) begin
+      sar_epoch <= rate_epoch;
       if (first_clock) begin
         trial   <= 9'b1_0000_0000;
         pointer <= 9'b1_0000_0000;
@@ -136,7 +256,7 @@ module weydet_ctrl (
       CODE      <= '0;
       sar_end   <= 1'b0;
       sar_phase <= 1'b0;
-    end else if (CMP_EN) begin
+    end else if (compared) begin
       sar_phase <= start_phase;
       if (!first_clock && pointer[0]) begin
         CODE    <= resolved;
