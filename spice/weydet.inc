@@ -14,11 +14,13 @@ xhi_pin HI_PIN_B HI VDD VSS sg13g2_buf_1
 xdiv_pin TEST_DIV1_B TEST_DIV1 VDD VSS sg13g2_buf_1
 
 * Comparator decision
-* READY goes through a delay gate and CMP through a plain buffer, so CMP has settled at the
-* control before the READY edge that samples it (0.29 ns of margin at tt). Both then share one
+* READY goes through two delay gates and CMP through a plain buffer, so CMP leads the READY
+* edge that samples it by 0.40 ns at the fast Liberty corner and 0.91 ns at the slow one. One
+* gate left 0.15 ns, less than the routed control's own CMP path needs. Both then share one
 * bridge model.
 xcmp_in CMP_L CMP_A VDD VSS sg13g2_buf_1
-xready_in READY_L READY_A VDD VSS sg13g2_dlygate4sd3_1
+xready_in1 READY_M READY_A VDD VSS sg13g2_dlygate4sd3_1
+xready_in2 READY_L READY_M VDD VSS sg13g2_dlygate4sd3_1
 
 * Conversion control
 ain [PA_EN_B CLK50K_B START_B RST_N_B HI_PIN_B TEST_DIV1_B CMP_L READY_L]
