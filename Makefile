@@ -7,7 +7,7 @@ COSIM := build/cosim/weydet_ctrl_cosim.vvp
 RTL := rtl/weydet_ctrl.sv
 COSIM_WRAPPER := benches/cosim/weydet_ctrl_cosim.sv
 
-.PHONY: all build layout deps test signoff conversion lock review clean
+.PHONY: all build layout deps test signoff conversion model agreement control_model logic flow lock review clean
 
 all: build
 
@@ -44,6 +44,24 @@ signoff: build
 # one conversion at typical, high range, -4 dBm
 conversion: deps build
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at pin_dbm=-4 --at hi=1
+
+# the behavioural model and its agreement with a transistor conversion, at typical
+model: deps build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+agreement: deps build
+	$(SIGNOFF) sim $(CONFIG) agreement --corner tt
+
+# the control's model and its Icarus bench
+control_model: deps
+	$(SIGNOFF) sim $(CONFIG) control_model --corner tt
+
+logic: deps build
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+# the control through the stock OpenROAD flow, with DRC and STA at the slow and fast corners
+flow: deps
+	bash flow/run.sh build/flow && $(PYTHON) tools/flow_post.py build/flow
 
 # the locked limits are copied, never edited
 lock:

@@ -86,7 +86,9 @@ xshtn outtn shtn hold holdb vbp vdd 0 sh
 
 .control
 save v(outrf) v(outtn) v(brf) v(btn)
-tran 5p 50n 0 5p
+* An 8 ps step runs in two thirds of the time of 5 ps and moves the slope by +0.4%
+* and the offset by +6 uV at every corner. The record is still linearized to 5 ps.
+tran 5p 50n 0 8p
 linearize v(outrf) v(outtn) v(brf) v(btn)
 wrdata detector.txt v(outrf) v(outtn) v(brf) v(btn)
 .endc

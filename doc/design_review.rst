@@ -30,17 +30,17 @@ Findings of the first review
      - A slow detector holds a quarter of its value in a 5 ns burst, and the RF starts later than the tone
      - breaks model_error
      - C_H 0.5 pF and I_E 15 uA (tau under 1.1 ns at 85 C), a follower before each S/H, one common window from PA_EN + 2.5 ns
-     - benches/review/window_5ns.sp at tt (schematic): a 5 ns burst holds 55% (RF) and 52% (tone) of a settled burst at the S/H, 83% and 80% at the detectors; the S/H track time constant dominates. Open, it feeds model_error, which is not built
+     - benches/review/window_5ns.sp at tt (schematic): a 5 ns burst holds 55% (RF) and 52% (tone) of a settled burst at the S/H, 83% and 80% at the detectors; the S/H track time constant dominates. The model bench fits this settling per side at every corner (2.5 and 4 ns windows, three carrier phases at release). model_error is missed, mostly at 10 MHz and 5% duty; see the findings of the model below and doc/failures/model_error.rst. Still open
    * - 3
      - C_SH hands back part of the previous trial at 50% duty
      - margin risk
      - The S/H returns to rest before each auto-zero, and the follower isolates C_H from C_SH
-     - conversion decks (ten trials at 50% duty): codes 167 for 161 and 331 to 333 for 322.6 at every corner (signoff sim, -4 dBm), no MSB flip. Carry-over is not separated from the remaining REFIN loss yet
+     - conversion decks (ten trials at 50% duty): codes 167 for 161 and 331 to 333 for 322.6 at every corner (signoff sim, -4 dBm), no MSB flip. The model bench fits the S/H's return to rest after a 160 mV burst: the share left at the next auto-zero is under 0.02% at 10 MHz and 50% duty at every corner (model). Fixed
    * - 4
      - The worst point is 43 mV at the base, not 50 mV
      - likely breaks model_error
      - C_S about 120 fF, budget rebuilt
-     - model_error: not yet run (the model is not built)
+     - The circuit put 30 mV, not 43 mV, on the base at -4 dBm in the high range, because the high range divided by 2.5. The shunt capacitor now halves it (38 mV). model_error is still missed; see the findings of the model below. Still open
    * - 5
      - An on-chip 50 ohm termination moves the RF level by +0.37 and -0.42 dB over corners
      - likely breaks conversion_corners
@@ -55,12 +55,12 @@ Findings of the first review
      - A one-pulse ambiguity of the rate count near every divider boundary
      - breaks control_sar_clock_min or max
      - Ambiguous counts go to the larger divider
-     - control_model: not yet run (the rate count and the model are not built)
+     - control_model (model): sar_khz_max 160.0 kHz, met; sar_khz_min 39.50 kHz, missed by 1.25% as the finding predicts, open with three windows recorded in doc/failures/sar_clock_min.rst. Still open, as analysed
    * - 8
      - PA_EN absent, stuck or slowed leaves EN on
      - breaks the sleep requirement
      - A 1 ms watchdog on CLK50K ends the conversion with ERR
-     - logic bench: not yet run (the watchdog is in the RTL, its bench is not built)
+     - logic bench (Icarus, RTL): PA_EN absent, stuck high and slowed after the count each end with ERR and EN low within 1 ms and one CLK50K period, and START and RST_N in the middle of a conversion restart it; failures = 0 in 563 checks. Fixed
    * - 9
      - A mid-rail transmission gate has a dead band at ss, 1.14 V and -40 C
      - likely breaks the high range at ss_cold
@@ -167,6 +167,53 @@ Cases of the review of the first landed circuit
      - minor
      - The note now says that the ramp current mirrors the host's IREF, so no rppd enters t_W
      - phases_div4, 5 mismatch samples at ss_cold (signoff sim, schematic): t_W 2.908 to 3.019 ns, sigma 41 ps, one sample of five above the 3.0 ns of review_window_delay, which is judged on the nominal sample (2.96 ns). Still open: the window has 40 ps of margin at ss_cold
+
+Findings of the model, the control and the flow
+-----------------------------------------------
+
+These came up while the behavioural model, the complete control and its
+flow were built. "Model" figures come from the model bench, fitted to block
+simulations of schematic transistors with the drawn pair extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - M1
+     - The high range divided the base signal by 2.5, not 2, at 2.4 GHz (``|T_rf|`` 0.747 low, 0.297 high at tt), because the RF path's source impedance sets the ratio as much as C_S does. -4 dBm in the high range put 30 mV on the base
+     - margin loss on model_error
+     - C_P from 149 fF to 101 fF (8.15u square), sized with the model's AC deck so the ratio is 2.00 at tt
+     - model bench (the attenuator's AC run, every corner); base_swing and base_headroom (signoff sim, this revision): 114 to 129 mV and -0.004 to +0.032 V; met
+   * - M2
+     - The random terms against 30 to 39 mV at the base. With the pair's 1.5 mV and the comparator's 0.5 mV at the specification's bounds and the noise at 3 sigma (0.5 to 1.0 mV at the S/H outputs, an estimate from .noise), the detection error reaches 1.1 to 1.5 dB at the bottom of the high range, worst at 10 MHz and 5% duty where the 2.6 ns window halves the slope
+     - breaks model_error
+     - Three attempts (C_P resized, C_S doubled, base bias resistors four times larger). The first is taken into the design; none meets the row
+     - model bench at every corner; doc/failures/model_error.rst. Open, pending with its best figure
+   * - M3
+     - CMP led the READY edge at the control by 0.15 ns at the fast Liberty corner and 0.34 ns at the slow one, less than the routed control's own CMP path needs (the flow's slack was -0.06 and -0.16 ns)
+     - breaks flow_slack_slow and flow_slack_fast, and a real decision could be lost
+     - A second delay gate on READY in the top level (0.40 and 0.91 ns of lead)
+     - flow bench (signoff sim, this revision): slack 0.296 ns slow and 0.123 ns fast; met
+   * - M4
+     - CMP_EN changes on the falling edge of PA_EN on which the phases block's hold flip-flop samples it
+     - a marked pulse could go uncompared
+     - The SDC gives CMP_EN a minimum output delay of -0.5 ns, and the flow meets it with a delay cell
+     - flow bench: hold slack met at both corners. No transistor bench runs the routed control, so this is held by the SDC alone
+   * - M5
+     - The kit's DRC deck checks chip-level density on a 162 um block that has no Activ or GatPoly fill (15 items)
+     - no effect on the block, fails flow_violations
+     - The flow's DRC runs the kit's deck without its global density rules, which the chip's own fill meets; doc/flow.rst says so
+     - flow bench: 0 violations with the density rules off. Listed
+   * - M6
+     - A rate just above 158 kHz can count 80 pulses and run the SAR at 39.5 kHz
+     - breaks control_sar_clock_min
+     - None within the specified dividers (finding 7)
+     - control_model and doc/failures/sar_clock_min.rst. Open, pending with its best figure
 
 Crossings
 ---------

@@ -72,7 +72,7 @@ derate on cells and nets (0.95 early, 1.05 late).
 Ports               Clock            Budget
 ==================  ===============  ==============================================
 HI, TEST_DIV1       START            set up 20 ns before START and held 20 ns after
-CMP                 READY            settled 0.15 ns (fast) or 0.34 ns (slow) before
+CMP                 READY            settled 0.40 ns (fast) or 0.91 ns (slow) before
                                      the READY edge, held for 50 ns
 B[8:0]              READY, START     settled within 5 ns
 CODE[8:0]           READY            settled within 10 ns
@@ -84,7 +84,7 @@ CMP_EN              PA_EN falling    settled within 10 ns, and no change before
 ==================  ===============  ==============================================
 
 Inputs are driven as in ``spice/weydet.inc``: PA_EN by sg13g2_and2_2, READY
-by sg13g2_dlygate4sd3_1, the others by sg13g2_buf_1. B, CMP_EN and EN drive
+by the second of two sg13g2_dlygate4sd3_1, the others by sg13g2_buf_1. B, CMP_EN and EN drive
 sg13g2_buf_2 inputs (8 fF with the wire), and the host's outputs 10 fF.
 
 The CMP_EN hold needs a word. The phases block samples CMP_EN on the same
@@ -95,9 +95,9 @@ until its ramp inverter has fallen, about 0.4 ns after the edge. We require
 0.5 ns and take no credit for the buffer that drives CMP_EN into the core.
 At the fast corner the flow meets this with a delay cell on CMP_EN.
 
-CMP's lead over READY comes from the delay gate on READY, less one NAND of
-the comparator's output latch when CMP falls. Both figures above are STA
-results of those cells at 6 fF (typical: 0.22 ns). A session with both
+CMP's lead over READY comes from the two delay gates on READY, less one NAND
+of the comparator's output latch when CMP falls. Both figures above are STA
+results of those cells at 6 fF. A session with both
 corners loaded uses the smaller one, and the STA run of each corner sets
 ``weydet_corner`` to use its own.
 
@@ -112,40 +112,31 @@ timed with that corner's Liberty alone. A missing or unreadable report, a
 tool error, or any warning of ``check_setup`` other than RST_N's missing
 input delay makes it fail.
 
-The results below come from the bench ``flow`` (``signoff sim CONFIG flow
---corner tt``, with a configuration that includes signoff/weydet.toml and
-adds the bench), and for the control as committed before the rate count was
-added, from ``flow/run.sh`` and ``flow_post.py`` on a copy of that revision.
+The results below come from the bench ``flow`` (``signoff sim
+signoff/weydet.toml flow --corner tt``) on this revision, and, for the two
+earlier states, from the same bench or ``flow/run.sh`` on copies.
 
-=========================  ======================  ========================
-Figure                     before the rate count   with the rate count
-=========================  ======================  ========================
-violations                 0                       0
-slack_slow_ns              -0.152                  -0.158
-slack_fast_ns              -0.049                  -0.057
-cells after synthesis      188 (3538 um2)          369 (6423 um2)
-cells placed and routed    248                     440
-die                        129.1 x 129.1 um        161.7 x 161.7 um
-wall time, CPU time        200 s, 313 s            103 s, 123 s
-=========================  ======================  ========================
+===========================  ==============  ==============  ==============
+Figure                       one delay gate  one delay gate  two delay gates
+                             on READY, no    on READY, with  on READY, with
+                             rate count      the rate count  the rate count
+===========================  ==============  ==============  ==============
+violations                   0               0               0
+slack_slow_ns                -0.152          -0.158          0.296
+slack_fast_ns                -0.049          -0.057          0.123
+cells after synthesis        188             369             369
+die                          129.1 um        161.7 um        161.7 um
+wall time, CPU time          200 s, 313 s    103 s, 123 s    97 s, 117 s
+===========================  ==============  ==============  ==============
 
-Both runs fail on one path only, CMP into the SAR registers (``trial`` and
-``CODE``). At the slow corner the CMP input buffer, a fanout buffer and two
-gates take about 0.7 ns against 0.46 ns of READY tree latency less 0.2 ns of
-setup, so the control needs a lead of about 0.5 ns (0.21 ns at the fast
-corner) where the core gives 0.34 ns (0.15 ns). The flow's repair finds no
-fix for it. With the rate count, every other path has at least 3.1 ns of
-setup slack, and the worst hold slack is 0.12 ns at the fast corner.
-
-A second sg13g2_dlygate4sd3_1 on READY would add 0.57 ns (slow) and
-0.25 ns (fast) to the lead. ``flow/run.sh`` on a scratch copy whose SDC
-takes leads of 0.91 and 0.40 ns met every check on the control with the
-rate count: no violation, 0.296 ns at the slow corner and 0.123 ns at the
-fast one (both hold), in 93 s and 114 CPU seconds.
-
-The CPU time of the run before the rate count is mostly detailed routing,
-which needed 27 iterations to clear one Metal3 spacing violation, and the
-timing repair that tries the CMP path after global routing.
+With one delay gate on READY both runs failed on one path only, CMP into
+the SAR registers (``trial`` and ``CODE``). At the slow corner the CMP input
+buffer, a fanout buffer and two gates take about 0.7 ns against 0.46 ns of
+READY tree latency less 0.2 ns of setup, so the control needs a lead of
+about 0.5 ns (0.21 ns at the fast corner) where one gate gave 0.34 ns
+(0.15 ns). The flow's repair finds no fix for it, so the top level now
+puts a second sg13g2_dlygate4sd3_1 on READY. Both worst slacks are now hold
+checks, and every setup path has at least 3.1 ns.
 
 What is not checked
 -------------------

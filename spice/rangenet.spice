@@ -5,7 +5,7 @@
 xcs IN BASE cap_cmim w=9u l=9u $ C_S 123 fF, ten times the base node
 
 * high range shunt
-xcp BASE SHUNT cap_cmim w=9.9u l=9.9u $ C_P = C_S + C_base, so HI halves the base signal
+xcp BASE SHUNT cap_cmim w=8.15u l=8.15u $ 101 fF, sized at 2.4 GHz with the RF path's source impedance, so HI halves the base signal
 xmhi SHUNT HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4u ps=14u $ 30 ohm, a tenth of C_P's reactance at 2.4 GHz
 
 * blanking clamp

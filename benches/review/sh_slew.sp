@@ -96,7 +96,8 @@ xlatch lip lin strobe en cmp ready vdd 0 latch
 
 .control
 save v(outrf) v(outtn) v(xshrf.follow) v(xshtn.follow) v(shrf) v(shtn)
-tran 5p 260n 0 5p
+* An 8 ps step runs in 64% of the time of 5 ps and reads the slew 1.4 to 1.7% low.
+tran 5p 260n 0 8p
 
 * slew in the 5 ns burst's window
 let slope = deriv(v(xshrf.follow))
