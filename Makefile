@@ -7,7 +7,7 @@ COSIM := build/cosim/weydet_ctrl_cosim.vvp
 RTL := rtl/weydet_ctrl.sv
 COSIM_WRAPPER := benches/cosim/weydet_ctrl_cosim.sv
 
-.PHONY: all build layout deps test signoff conversion model agreement control_model logic flow lock review clean
+.PHONY: all build layout deps test signoff conversion model agreement control_model logic flow datasheet lock review clean
 
 all: build
 
@@ -31,9 +31,9 @@ build/synth/weydet_ctrl.json: $(RTL)
 	mkdir -p $(dir $@)
 	yosys -q -p "read_slang $(RTL); synth -top weydet_ctrl; stat; write_json $@" > build/synth/yosys.log
 
-# Python packages that the measurement scripts and tests import
+# Python packages that the measurement scripts, the datasheet script and the tests import
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 test: deps build
 	$(PYTHON) -m pytest -q tests
@@ -62,6 +62,10 @@ logic: deps build
 # the control through the stock OpenROAD flow, with DRC and STA at the slow and fast corners
 flow: deps
 	bash flow/run.sh build/flow && $(PYTHON) tools/flow_post.py build/flow
+
+# datasheet curves and table from the last whole sign-off run
+datasheet: deps
+	$(PYTHON) tools/datasheet_plots.py build/signoff doc
 
 # the locked limits are copied, never edited
 lock:

@@ -80,7 +80,7 @@ Findings of the first review
      - Long 2.4 GHz transients put CI's time at risk
      - margin risk
      - Decks save only what they measure, the logic runs in d_cosim, the conversion runs 1 us with a 12 ps maximum step and no output pin buffers, and comparator_offset is a search of eight trials
-     - CPU time of each bench and of the whole CI run in the README: one conversion 562 to 692 s, the whole of CI 26 minutes on 8 cores and 2.93 CPU-hours in a clean clone
+     - CPU time of each bench and of the whole CI run in the README. CI run of this revision in a clean clone: one conversion 451 to 554 s, the agreement bench's one conversion and block decks 671 to 693 s a corner, the whole of CI 29 minutes on 8 cores and 3.13 CPU-hours (the limit is 3.5); met
 
 Cases of the second review of the plan
 --------------------------------------
@@ -188,17 +188,17 @@ simulations of schematic transistors with the drawn pair extracted.
      - The high range divided the base signal by 2.5, not 2, at 2.4 GHz (``|T_rf|`` 0.747 low, 0.297 high at tt), because the RF path's source impedance sets the ratio as much as C_S does. -4 dBm in the high range put 30 mV on the base
      - margin loss on model_error
      - C_P from 149 fF to 101 fF (8.15u square), sized with the model's AC deck so the ratio is 2.00 at tt
-     - model bench (the attenuator's AC run, every corner); base_swing and base_headroom (signoff sim, this revision): 114 to 129 mV and -0.004 to +0.032 V; met
+     - model bench (the attenuator's AC run, every corner); CI run: base_swing 114 to 129 mV and base_headroom -0.004 to +0.032 V, conversion rows and model_agreement (0 LSB at every corner) met
    * - M2
-     - The random terms against 30 to 39 mV at the base. With the pair's 1.5 mV and the comparator's 0.5 mV at the specification's bounds and the noise at 3 sigma (0.5 to 1.0 mV at the S/H outputs, an estimate from .noise), the detection error reaches 1.1 to 1.5 dB at the bottom of the high range, worst at 10 MHz and 5% duty where the 2.6 ns window halves the slope
+     - The random terms against 30 to 39 mV at the base. With the pair's 1.5 mV and the comparator's 0.5 mV at the specification's bounds and the noise at 3 sigma (0.5 to 1.0 mV at the S/H outputs, an estimate from .noise), the detection error reached 1.1 to 1.5 dB at the bottom of the high range, worst at 10 MHz and 5% duty where the 2.6 ns window halves the slope
      - breaks model_error
      - Three attempts (C_P resized, C_S doubled, base bias resistors four times larger). The first is taken into the design; none meets the row
-     - model bench at every corner; doc/failures/model_error.rst. Open, pending with its best figure
+     - model bench, CI run: +0.86 dB (tt), +1.30 dB (ss_cold), -1.05 dB (ff_hot); without the random terms +0.34 to +0.56 dB (model_systematic, met); doc/failures/model_error.rst. Open, pending with its best figure
    * - M3
      - CMP led the READY edge at the control by 0.15 ns at the fast Liberty corner and 0.34 ns at the slow one, less than the routed control's own CMP path needs (the flow's slack was -0.06 and -0.16 ns)
      - breaks flow_slack_slow and flow_slack_fast, and a real decision could be lost
      - A second delay gate on READY in the top level (0.40 and 0.91 ns of lead)
-     - flow bench (signoff sim, this revision): slack 0.296 ns slow and 0.123 ns fast; met
+     - flow bench, CI run: slack 0.296 ns slow and 0.123 ns fast; met
    * - M4
      - CMP_EN changes on the falling edge of PA_EN on which the phases block's hold flip-flop samples it
      - a marked pulse could go uncompared

@@ -373,8 +373,11 @@ def convert(params, pin_dbm, high, rate_hz, duty, phase, divide, offset_sign=0):
     previous_tone = np.zeros(pin_dbm.shape)
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        tone = np.where(high_index == 1, params.attenuator.tone(1, trial),
-                        params.attenuator.tone(0, trial))
+        tone = np.empty(pin_dbm.shape, dtype=complex)
+        for value in (0, 1):
+            chosen = high_index == value
+            if chosen.any():
+                tone[chosen] = params.attenuator.tone(value, trial[chosen])
         tone_base = np.abs(tone) * reference_peak(high)
         tone_angle = np.angle(tone)                  # REFIN is cos(wt), 90 degrees ahead
         tone_increment = detector.increment("tn", tone_base, window, phase + tone_angle)
