@@ -142,7 +142,8 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 
 The whole `bash .ci/run` in a clean clone with an empty HOME took 29 minutes of wall time on 8
 cores and 188 CPU-minutes (3.13 CPU-hours, user and system, from the shell's `times`), with the
-machine otherwise idle. Of the benches' runs, the conversion took 74 minutes, the agreement 34,
+machine otherwise idle. Repeated on this revision it took 28 minutes and 185 CPU-minutes
+(3.09 CPU-hours), and every figure in spec/values.csv was the same. Of the benches' runs, the conversion took 74 minutes, the agreement 34,
 sleep 23, and the model 4 (7 with its fault's runs). No single run took more than 12 minutes.
 
 The conversion's maximum step is 12 ps. At tt and ss_cold (-4 dBm, high range) 8, 12 and 16 ps
