@@ -105,15 +105,18 @@ def code_sources(code):
     return "\n".join(lines)
 
 
-FRONT_END = """
+# Supply, reference current and the bias block, enabled
+BIAS = """
 vdd vdd 0 {vdd}
 iiref vdd iref 10u
 riref vdd iref 10meg
 ven enpad 0 {vdd}
 rven enpad en 50
-vhi hipad 0 {HI}
-rvhi hipad hi 50
 xbias iref en vbn vbp vcm vcmc vdd 0 bias
+"""
+
+FRONT_END = BIAS + """vhi hipad 0 {HI}
+rvhi hipad hi 50
 xatt refin rfin b0 b1 b2 b3 b4 b5 b6 b7 b8 vcm tone rfm vdd 0 atten
 xrnrf rfm brf hi blank vcm 0 rangenet
 xrntn tone btn hi blank vcm 0 rangenet
@@ -270,14 +273,7 @@ def read_wrdata(path, names, rows=100):
 
 # Window delay and hold delay of the phases block
 
-PHASES_DECK = """
-vdd vdd 0 {vdd}
-iiref vdd iref 10u
-riref vdd iref 10meg
-ven enpad 0 {vdd}
-rven enpad en 50
-xbias iref en vbn vbp vcm vcmc vdd 0 bias
-vpa pasrc 0 pulse(0 {vdd} 5n 100p 100p 20n 100n)
+PHASES_DECK = BIAS + """vpa pasrc 0 pulse(0 {vdd} 5n 100p 100p 20n 100n)
 rpa pasrc pa_en 50
 vmark marksrc 0 {vdd}
 rmark marksrc markin 50
@@ -357,14 +353,7 @@ quit
 .endc
 """
 
-NOISE_PREAMP_DECK = """
-vdd vdd 0 {vdd}
-iiref vdd iref 10u
-riref vdd iref 10meg
-ven enpad 0 {vdd}
-rven enpad en 50
-xbias iref en vbn vbp vcm vcmc vdd 0 bias
-vin inp vcmc dc 0 ac 1
+NOISE_PREAMP_DECK = BIAS + """vin inp vcmc dc 0 ac 1
 rinn vcmc inn 1
 xpreamp inp inn pop pon vbp vdd 0 preamp
 cload pop 0 0.25p
