@@ -44,8 +44,8 @@ READY whatever the pulse rate, so droop only acts up to the strobe.
 Block simulations
 -----------------
 
-Each run of the model or agreement bench makes these runs at its corner, in
-about 75 CPU-seconds:
+Each run of the model, model_sys or agreement bench makes these runs at its
+corner:
 
 ===================  =========================================================
 Deck                 What it gives
@@ -63,23 +63,70 @@ detector             transient of the front end at code 511 in the low range,
                      windows at three carrier phases of release; 80 mV in
                      4 ns. Gives h, s, d, r and k
 droop                the droop bench's own deck at the corner's temperature
-noise                .noise of the front end (S/H outputs, tracking at rest)
-                     and of the preamplifier. One comparison is the hold
-                     sample less the auto-zero sample, so the densities are
-                     weighted by ``2 (1 - cos(2 pi f w))``. ngspice has no
-                     periodic noise analysis, so this is an estimate
+noise                .noise of the front end (S/H outputs, tracking, with the
+                     bases blanked and with the window open), of the bases at
+                     the carrier, of the comparator network's clamps in
+                     auto-zero, and of the preamplifier (below)
+pair mismatch        the detector_mismatch deck with seeds 1 to 10 and the
+                     kit's mismatch models (model bench only, about
+                     18 CPU-s a sample)
 ===================  =========================================================
+
+The model_sys bench runs the same block simulations and the sweep without
+the random terms and without the mismatch runs. It holds model_systematic,
+and the model's planted fault is aimed at it, because a fault reruns its
+bench at every corner.
 
 Random terms
 ------------
 
-The pair's mismatch (1.5 mV at the input, 3-sigma) and the comparator's
-residual (0.5 mV at its input, the worst of 30 samples) are taken at the
-specification's own bounds, which the transistor rows detector_mismatch and
-comparator_offset hold. Benches share no results, so the model does not use
-those rows' figures. The noise enters at 3 sigma. The three are added as a
-root sum square at the S/H outputs, and each case of the sweep is converted
-with that offset of either sign and without it.
+Three random terms move a decision, and the model adds them as a root sum
+square at the S/H outputs. Each case of the sweep is converted with that
+offset of either sign and without it.
+
+=================  ==========================================================
+Term               Where it comes from
+=================  ==========================================================
+pair mismatch      The model bench runs the detector_mismatch deck itself at
+                   its own corner, with the kit's mismatch models and seeds
+                   1 to 10. The input-referred offsets give a sample sigma,
+                   and we take 3 sigma at the upper end of its 95%
+                   confidence interval (``s sqrt((N - 1) / chi2(0.05, N - 1))``,
+                   1.64 times the sample sigma at N = 10). It enters times
+                   the slope in the window
+comparator         0.5 mV at its input, the specification's bound. A
+residual           mismatch sample of the comparator costs about 45 CPU-s,
+                   and from the few samples that would fit the bench the
+                   upper 3-sigma bound comes out above 0.5 mV anyway
+                   (2.09 times the sample sigma at N = 6), so the bound is
+                   the smaller figure
+noise              3 sigma of the sum of the generators below
+=================  ==========================================================
+
+The noise of one comparison is an estimate from .noise, because ngspice has
+no periodic noise analysis and its devices are silent in transient. It has
+three parts, added as powers:
+
+- The front end's noise at the S/H outputs, weighted by the auto-zero's
+  double sampling, ``2 (1 - cos(2 pi f w))`` for a window w. The density is
+  the larger of two runs at each frequency: with the bases blanked, as at
+  the auto-zero sample, and with the window open, where the source, R_M and
+  the ladder reach the bases. The preamplifier's input-referred noise is
+  added to it.
+- The kT/C that the comparator network's input clamps leave on PIP and PIN
+  at the end of auto-zero. A .noise of the network in auto-zero, driven as
+  from the S/Hs' hold capacitors, gives the total, and an AC run with the
+  clamps open refers it to the S/H outputs.
+- Noise at the bases near the carrier, which the detector mixes down. Its
+  component in phase with the carrier has twice the bases' density
+  (``S_c``, from a .noise of the bases with the window open), and the window's
+  settling (time constant tau) filters it from the release, so
+  ``sigma = h'(a) S_c sqrt((1 - exp(-2 w / tau)) / (2 tau))``.
+
+At ss_cold the largest generators of the front end's noise are the S/H
+switches, then the followers and their current sources, then the detector
+pair's base resistors (a .noise of the window-open deck with its device
+summary, run by hand).
 
 The sweep
 ---------

@@ -1,17 +1,4 @@
-"""weydet conversion model, with every block's term fitted from block simulations at one corner.
-
-A comparison holds both detectors' increments over rest at the falling edge of PA_EN and keeps
-the trial bit when the RF side's is larger:
-
-    dV_side = h_side(a_side) * s(w - delay(theta_side)) + ripple_side(phi_hold)
-              - carry(t_rest) * dV_side(previous trial)
-
-a_rf = |T_rf| * EMF and a_tone = |T_tone(code)| * V_REF are the base amplitudes from the
-attenuator's and range nets' AC transfer at 2.4 GHz. h is the detector's settled law, s the
-settling of the common window of length w, and delay the part of the window that the carrier
-phase theta at release costs each side. The random terms (pair mismatch, comparator residual,
-noise) enter as one decision offset of either sign, their root sum square.
-"""
+"""weydet conversion model, fitted to block simulations at one corner."""
 
 import itertools
 import math
@@ -19,6 +6,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 from scipy.special import i0e
+from scipy.stats import chi2
 
 from . import control
 
@@ -30,14 +18,25 @@ PORT_PEAK_AT_0DBM_V = 0.16
 FULL_SCALE_LOW_V = 0.16
 BOLTZMANN_OVER_Q = 8.617333e-5
 
-# Random terms at the specification's own bounds, which the transistor rows hold:
-# detector_mismatch (input-referred, 3-sigma at 50 mV peak) and comparator_offset (worst of 30).
-PAIR_MISMATCH_3SIGMA_V = 1.5e-3
+# The comparator's residual stays at the specification's bound (comparator_offset, worst of
+# 30): a mismatch sample of it costs about 45 CPU-s, and a 3-sigma bound from the few samples
+# that fit the model bench would come out above 0.5 mV anyway.
 COMPARATOR_RESIDUAL_V = 0.5e-3
 NOISE_SIGMAS = 3
+CONFIDENCE = 0.95
 
 class ModelError(Exception):
     pass
+
+
+def three_sigma_upper(values, confidence=CONFIDENCE):
+    """3 sigma of the samples' spread, at the upper end of its confidence interval."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise ModelError("a spread needs at least three finite samples")
+    count = len(values)
+    sigma = np.std(values, ddof=1)
+    return float(3 * sigma * math.sqrt((count - 1) / chi2.ppf(1 - confidence, count - 1)))
 
 
 def thermal_voltage(temp_c):
@@ -317,9 +316,17 @@ class Parameters:
         # whatever the pulse rate
         self.droop_v = abs(raw["droop"]["droop_mv"]) * 1e-3 * (self.t_strobe - self.t_hold) / 20e-6
         noise = raw["noise"]
-        frequency, front = noise["front"][0], noise["front"][1]["density"]
+        frequency, blanked = noise["front"][0], noise["front"][1]["density"]
+        opened = np.interp(frequency, noise["window"][0], noise["window"][1]["density"])
         preamp = np.interp(frequency, noise["preamp"][0], noise["preamp"][1]["density"])
+        front = np.maximum(blanked, opened)
         self.noise_density = (frequency, np.sqrt(front ** 2 + (preamp / noise["preamp_gain"]) ** 2))
+        self.clamp_sigma = noise["clamp_v"] / noise["clamp_share"]
+        self.carrier_density = noise["carrier_density"]
+        # pair mismatch from the model bench's own mismatch runs; None leaves the random terms out
+        offsets = raw.get("pair_offsets_mv")
+        self.pair_samples = None if offsets is None else len(offsets)
+        self.pair_3sigma_v = None if offsets is None else 1e-3 * three_sigma_upper(offsets)
 
     def noise_sigma(self, interval):
         """Noise of one comparison at the S/H outputs: the hold sample less the auto-zero
@@ -332,13 +339,31 @@ class Parameters:
         sigma = np.sqrt(np.trapezoid(density[None, :] ** 2 * weight, frequency, axis=1))
         return np.interp(interval, grid, sigma)
 
-    def random_offset(self, amplitude, window, theta):
-        """Root sum square of the random terms at the S/H outputs."""
+    def mixed_sigma(self, amplitude, window):
+        """Noise at the bases near the carrier, mixed down by the detector. Its in-phase part
+        has twice the bases' density, and the window's settling filters it from release."""
+        tau = self.detector.settling["rf"][1]
+        window = np.maximum(np.asarray(window, dtype=float), 0)
+        bandwidth = (1 - np.exp(-2 * window / tau)) / (4 * tau)
+        return self.detector.slope("rf", amplitude) * self.carrier_density * np.sqrt(2 * bandwidth)
+
+    def terms(self, amplitude, window, theta):
+        """Each random term as a 3-sigma offset at the S/H outputs, and the slope there."""
+        if self.pair_3sigma_v is None:
+            raise ModelError("no mismatch runs of the pair at this corner")
         detector = self.detector
         slope = detector.slope("rf", amplitude) * detector.settle("rf", window, theta)
-        pair = PAIR_MISMATCH_3SIGMA_V * slope
-        noise = NOISE_SIGMAS * self.noise_sigma(window).reshape(np.shape(window))
-        return np.sqrt(pair ** 2 + COMPARATOR_RESIDUAL_V ** 2 + noise ** 2)
+        shape = np.shape(window)
+        noise = np.sqrt(self.noise_sigma(window).reshape(shape) ** 2 + self.clamp_sigma ** 2
+                        + self.mixed_sigma(amplitude, window) ** 2)
+        return {"slope": slope, "pair": self.pair_3sigma_v * slope,
+                "comparator": COMPARATOR_RESIDUAL_V * np.ones(shape),
+                "noise": NOISE_SIGMAS * noise}
+
+    def random_offset(self, amplitude, window, theta):
+        """Root sum square of the random terms at the S/H outputs."""
+        terms = self.terms(amplitude, window, theta)
+        return np.sqrt(terms["pair"] ** 2 + terms["comparator"] ** 2 + terms["noise"] ** 2)
 
 
 def convert(params, pin_dbm, high, rate_hz, duty, phase, divide, offset_sign=0):
@@ -366,7 +391,9 @@ def convert(params, pin_dbm, high, rate_hz, duty, phase, divide, offset_sign=0):
     rf_theta = phase + rf_angle
     rf_increment = detector.increment("rf", rf_base, window, rf_theta)
     rf_ripple = detector.ripple_at("rf", rf_base, hold_phase + rf_angle)
-    random_offset = offset_sign * params.random_offset(rf_base, window, rf_theta)
+    random_offset = 0.0
+    if offset_sign:
+        random_offset = offset_sign * params.random_offset(rf_base, window, rf_theta)
 
     code = np.zeros(pin_dbm.shape, dtype=np.int64)
     previous_rf = np.zeros(pin_dbm.shape)
@@ -417,7 +444,7 @@ def worst_signed(errors, axis=None):
     return np.take_along_axis(errors, np.expand_dims(index, axis), axis).squeeze(axis)
 
 
-def sweep(params):
+def sweep(params, signs=(0, 1, -1)):
     """Worst signed error over both ranges, every rate, duty and carrier phase.
 
     Returns the worst case, the worst case of each range and sign, and a table of the worst
@@ -432,7 +459,7 @@ def sweep(params):
         pin, rate, duty, phase = (g.ravel() for g in grid)
         divide = divider(rate)
         signed = []
-        for sign in (0, 1, -1):
+        for sign in signs:
             error, code = conversion_error_db(params, pin, high, rate, duty, phase, divide, sign)
             index = int(np.argmax(np.abs(error)))
             case = {"hi": high, "pin_dbm": float(pin[index]), "rate_hz": float(rate[index]),

@@ -40,6 +40,10 @@ BURSTS = (
     (0.080, 12e-9, 0),
     (0.160, 12e-9, 0),
 )
+# the kit's sections with mismatch models: MOS, resistors, capacitors, HBT
+MISMATCH_SECTIONS = ("mos", "res", "cap", "hbt")
+PAIR_SAMPLES = 10
+
 REST_FIRST = 10e-9
 REST = 16e-9
 REST_LAST = 30e-9
@@ -69,15 +73,35 @@ class Corner:
                 raise SimulationError(f"{path} does not exist")
 
 
-def run_deck(corner, name, body, outputs):
+def mismatch_header(corner, seed):
+    """The corner's header with the kit's mismatch sections and a fixed seed."""
+    text = corner.header.read_text()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].split("_")[0] in MISMATCH_SECTIONS:
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+        elif words and words[0].lower() == ".option":
+            line = " ".join(["seed=" + str(seed) if word.lower().startswith("seed=") else word
+                             for word in words])
+        lines.append(line)
+    changed = {line.split()[2].split("_")[0] for line in lines if line.endswith("_mismatch")}
+    if changed != set(MISMATCH_SECTIONS) or f"seed={seed}" not in "\n".join(lines):
+        raise SimulationError(f"{corner.header}: cannot make a mismatch header of it")
+    path = corner.folder / f"header_mismatch_{seed}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_deck(corner, name, body, outputs, header=None):
     """Write NAME.sp with the corner's header and netlist, run ngspice, check its outputs."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"weydet model: {name}\n.include {corner.header}\n.include {corner.netlist}\n"
-                    f"{body}\n.end\n")
+    deck.write_text(f"weydet model: {name}\n.include {header or corner.header}\n"
+                    f".include {corner.netlist}\n{body}\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
@@ -353,6 +377,47 @@ quit
 .endc
 """
 
+# The same front end with the window open, where the source, R_M and ladder reach the bases,
+# and the bases' differential noise at the carrier, which the detector mixes down
+NOISE_WINDOW_DECK = NOISE_FRONT_DECK.replace("vbl blpad 0 {vdd}", "vbl blpad 0 0").replace(
+    "echo \"front_v $&total\" >> noise.txt", "echo \"window_v $&total\" >> noise.txt").replace(
+    "wrdata front.txt onoise_spectrum", "wrdata window.txt onoise_spectrum").replace(
+    "quit\n.endc", f"""noise v(brf,btn) vref lin 3 {CARRIER_HZ - 1e8:.6g} {CARRIER_HZ + 1e8:.6g}
+setplot noise3
+let carrier = onoise_spectrum[1]
+echo "carrier_density $&carrier" >> noise.txt
+quit
+.endc""")
+
+# The comparator network's input clamps in auto-zero: the kT/C that the end of auto-zero
+# freezes on PIP and PIN, and the share of an S/H step that reaches PIP with the clamps open.
+# The inputs are driven as from the S/Hs' 1 pF, so the source's own noise stays below the
+# carrier as in the circuit.
+NOISE_CLAMP_DECK = BIAS + """vsh shsrc 0 dc 0.75 ac 1
+rshrf shsrc shrf 50
+rshtn shsrc shtn 50
+xholdrf shrf 0 cap_cmim w=25.8u l=25.8u
+xholdtn shtn 0 cap_cmim w=25.8u l=25.8u
+vaz azpad 0 {vdd}
+raz azpad azin 50
+xaz az azin vdd 0 sg13g2_buf_2
+xazb azb az vdd 0 sg13g2_inv_2
+xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+xpreamp pip pin pop pon vbp vdd 0 preamp
+.control
+set noaskquit
+noise v(pip,pin) vsh dec 20 1e3 1e11
+setplot noise2
+let total = onoise_total
+echo "clamp_v $&total" >> noise.txt
+alter vaz dc = 0
+ac lin 1 1e7 1e7
+let share = mag(v(pip))
+echo "clamp_share $&share" >> noise.txt
+quit
+.endc
+"""
+
 NOISE_PREAMP_DECK = BIAS + """vin inp vcmc dc 0 ac 1
 rinn vcmc inn 1
 xpreamp inp inn pop pon vbp vdd 0 preamp
@@ -383,6 +448,32 @@ def droop_deck(bench_text):
                .replace('echo "held_step_mv = $&step"', 'echo "held_step_mv $&step" >> droop.txt')
 
 
+def bench_body(path):
+    """A signoff deck's body for run_deck: no title or .end, includes made absolute."""
+    path = Path(path)
+    body = []
+    for line in path.read_text().splitlines()[1:]:
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            line = f".include {(path.parent / words[1].strip(chr(34))).resolve()}"
+        elif words and words[0].lower() == ".end":
+            continue
+        body.append(line)
+    return "\n".join(body)
+
+
+def pair_mismatch(corner, root, seeds, offset_mv):
+    """Input-referred offset of the detector pair in each mismatch sample, from the
+    detector_mismatch bench's own deck. offset_mv reads a run's detector.txt."""
+    body = bench_body(Path(root) / "benches" / "detector_mismatch.sp")
+    offsets = []
+    for seed in seeds:
+        name = f"pair_mismatch_{seed}"
+        folder = run_deck(corner, name, body, ["detector.txt"], mismatch_header(corner, seed))
+        offsets.append(offset_mv(folder / "detector.txt"))
+    return offsets
+
+
 def characterise(corner, root):
     """Run every block deck at the corner; return the raw results for the fits."""
     vdd = corner.vdd
@@ -410,6 +501,11 @@ def characterise(corner, root):
     folder = run_deck(corner, "noise_front", NOISE_FRONT_DECK, ["noise.txt", "front.txt"])
     noise = read_pairs(folder / "noise.txt", ("front_v",))
     noise["front"] = read_wrdata(folder / "front.txt", ("density",), rows=50)
+    folder = run_deck(corner, "noise_window", NOISE_WINDOW_DECK, ["noise.txt", "window.txt"])
+    noise.update(read_pairs(folder / "noise.txt", ("window_v", "carrier_density")))
+    noise["window"] = read_wrdata(folder / "window.txt", ("density",), rows=50)
+    folder = run_deck(corner, "noise_clamp", NOISE_CLAMP_DECK, ["noise.txt"])
+    noise.update(read_pairs(folder / "noise.txt", ("clamp_v", "clamp_share")))
     folder = run_deck(corner, "noise_preamp", NOISE_PREAMP_DECK, ["noise.txt", "preamp.txt"])
     noise.update(read_pairs(folder / "noise.txt", ("preamp_out_v", "preamp_gain")))
     noise["preamp"] = read_wrdata(folder / "preamp.txt", ("density",), rows=50)

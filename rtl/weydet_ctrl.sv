@@ -1,10 +1,6 @@
 `timescale 1ns/1ps
 
-// Conversion control of the weydet peak power detector. After START raises EN and the bias
-// settles, we count PA_EN pulses over 25 CLK50K periods and pick the divider D (1, 4, 16 or 64)
-// that puts the SAR clock between 40 and 160 kHz. CMP_EN then marks every D-th pulse, each
-// READY clocks the SAR, and the tenth clock latches CODE, raises EOC and drops EN. A watchdog
-// of 50 CLK50K periods ends a conversion that PA_EN starves, with ERR.
+// weydet conversion control: rate count, divider, SAR and watchdog
 module weydet_ctrl (
   input  logic       PA_EN,
   input  logic       CLK50K,

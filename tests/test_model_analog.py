@@ -98,6 +98,9 @@ def ideal_parameters(tone_gain=1.0):
     params.droop_v = 0.0
     frequency = np.geomspace(1e3, 2e10, 200)
     params.noise_density = (frequency, np.full(frequency.shape, 1e-12))
+    params.clamp_sigma = 0.0
+    params.carrier_density = 0.0
+    params.pair_3sigma_v = 0.0
     return params
 
 
@@ -133,7 +136,6 @@ def test_sweep_reports_the_largest_error_with_its_sign(gains, monkeypatch):
     monkeypatch.setattr(analog, "DUTIES", np.array([0.5]))
     monkeypatch.setattr(analog, "PHASES", np.array([0.0]))
     monkeypatch.setattr(analog, "COMPARATOR_RESIDUAL_V", 0.0)
-    monkeypatch.setattr(analog, "PAIR_MISMATCH_3SIGMA_V", 0.0)
     monkeypatch.setattr(analog, "NOISE_SIGMAS", 0)
     worst, _, _ = analog.sweep(params)
     assert worst["err_db"] == pytest.approx(20 * math.log10(1 / 0.9), abs=0.1)
@@ -190,3 +192,80 @@ def test_worst_signed_keeps_the_sign_in_either_order(values, expected):
     assert analog.worst_signed(values) == expected
     table = np.array([values, values[::-1]])
     assert list(analog.worst_signed(table, axis=1)) == [expected, expected]
+
+
+# Random terms from block simulations
+
+def test_three_sigma_upper_of_a_known_spread():
+    # two samples each of -1 and +1: sample sigma 1.155, and the upper 95% bound is 2.92 times
+    # that at n = 4
+    values = [-1.0, 1.0, -1.0, 1.0]
+    sigma = np.std(values, ddof=1)
+    assert analog.three_sigma_upper(values) == pytest.approx(3 * sigma * 2.920, rel=2e-3)
+    assert analog.three_sigma_upper([2 * v for v in values]) == pytest.approx(
+        2 * analog.three_sigma_upper(values))
+
+
+def test_three_sigma_upper_ignores_the_mean_and_the_order():
+    values = [0.1, -0.3, 0.25, 0.05, -0.1]
+    shifted = [v + 5 for v in values]
+    assert analog.three_sigma_upper(shifted) == pytest.approx(analog.three_sigma_upper(values))
+    assert analog.three_sigma_upper(values[::-1]) == pytest.approx(analog.three_sigma_upper(values))
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.2], [0.1, float("nan"), 0.3], []])
+def test_three_sigma_upper_needs_three_finite_samples(values):
+    with pytest.raises(analog.ModelError):
+        analog.three_sigma_upper(values)
+
+
+def test_random_terms_need_the_pair_runs():
+    params = ideal_parameters()
+    params.pair_3sigma_v = None
+    with pytest.raises(analog.ModelError):
+        params.terms(0.04, 3e-9, 0.0)
+
+
+def test_mixed_noise_grows_with_the_window_and_the_density():
+    params = ideal_parameters()
+    params.carrier_density = 1e-9
+    short, long = params.mixed_sigma(0.1, np.array([0.2e-9, 20e-9]))
+    assert short < long
+    # settled: slope x density x sqrt(2 / (4 tau)), with tau = 1 ns
+    slope = params.detector.slope("rf", 0.1)
+    assert long == pytest.approx(slope * 1e-9 * math.sqrt(0.5e9), rel=1e-3)
+
+
+HEADER = """* tt
+.lib /kit/cornerMOSlv.lib mos_tt
+.lib /kit/cornerMOShv.lib mos_tt
+.lib /kit/cornerRES.lib res_typ
+.lib /kit/cornerCAP.lib cap_typ
+.lib /kit/cornerHBT.lib hbt_typ
+.lib /kit/cornerDIO.lib dio_tt
+.option seed=1 method=gear
+.temp 27
+"""
+
+
+class HeaderCorner:
+    def __init__(self, folder, text):
+        self.folder = folder
+        self.header = folder / "header.spice"
+        self.header.write_text(text)
+
+
+def test_mismatch_header_takes_the_mismatch_sections_and_the_seed(tmp_path):
+    path = characterise.mismatch_header(HeaderCorner(tmp_path, HEADER), 7)
+    text = path.read_text()
+    assert "mos_tt_mismatch" in text and "res_typ_mismatch" in text
+    assert "cap_typ_mismatch" in text and "hbt_typ_mismatch" in text
+    assert "dio_tt_mismatch" not in text
+    assert ".option seed=7 method=gear" in text
+
+
+def test_mismatch_header_of_a_garbled_header_fails(tmp_path):
+    with pytest.raises(characterise.SimulationError):
+        characterise.mismatch_header(HeaderCorner(tmp_path, HEADER.replace("hbt_typ", "nokit")), 3)
+    with pytest.raises(characterise.SimulationError):
+        characterise.mismatch_header(HeaderCorner(tmp_path, HEADER.replace(".option seed=1", ".option")), 3)

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Agreement bench: the model's code against a transistor conversion at the same corner.
-
-The blocks are characterised as in the model bench. The transistor conversion is the
-conversion deck at -4 dBm in the high range, run here from the corner's header and netlist.
-The model then converts at the deck's conditions: 10 MHz, 50% duty, divide-by-1, and the
-carrier phase at which the deck's windows open.
-"""
+"""Agreement bench: the model's code against a transistor conversion with 5 ns bursts."""
 
 import math
 import os
@@ -19,10 +13,14 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import conversion_post  # noqa: E402
 from model import analog, characterise  # noqa: E402
 
+# The model's worst point: -4 dBm in the high range, 10 MHz, 5% duty, divide-by-1. The deck's
+# PA_EN is high for 4.9 ns plus its edges and the RF envelope's flat top lasts 3 ns.
 PIN_DBM = -4.0
 HIGH = 1
 RATE_HZ = 10e6
-DUTY = 0.5
+DUTY = 0.05
+PA_HIGH = "4.9n"
+RF_TOP = "3n"
 FIRST_RISE_S = 20e-9 + 50e-12       # the deck's first PA_EN pulse, at half its 100 ps edge
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -39,12 +37,16 @@ def conversion_deck(root, folder):
             line = f".include {spice / 'weydet_core.inc'}"
         elif line.startswith(".include ../spice/weydet.inc"):
             line = f".include {folder / 'weydet.inc'}"
+        elif line.startswith(".param pa_high="):
+            line = f".param pa_high={PA_HIGH} rf_top={RF_TOP}"
         elif line.lower().startswith(".end") and not line.lower().startswith(".endc"):
             continue
         body.append(line)
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STANDARD_CELLS
     if not cells.is_file():
         raise characterise.SimulationError(f"{cells} does not exist")
+    if f".param pa_high={PA_HIGH} rf_top={RF_TOP}" not in body:
+        raise characterise.SimulationError("the conversion deck sets no pa_high and rf_top")
     # the netlist's own copies of the standard cells come first and win
     return f".include {cells}\n" + "\n".join(body)
 

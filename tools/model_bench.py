@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: characterise the blocks at the corner, fit the model, sweep both ranges."""
 
+import argparse
 import json
 import math
 import os
@@ -8,39 +9,49 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 
+import detector_post  # noqa: E402
 from model import analog, characterise  # noqa: E402
 
 
-def breakdown(params, case):
-    """The terms at the worst case, at the S/H outputs and as input amplitude."""
+def budget(params, case):
+    """The terms at a case, each random one referred to the base as a 3-sigma amplitude."""
     high = case["hi"]
     rf = params.attenuator.rf[high]
     base = abs(rf) * float(analog.emf_from_dbm(case["pin_dbm"]))
     burst = case["duty"] / case["rate_hz"]
     window = burst - params.t_window + params.t_hold
     theta = case["phase"] + math.atan2(rf.imag, rf.real) - math.pi / 2
-    detector = params.detector
-    slope = float(detector.slope("rf", base) * detector.settle("rf", window, theta))
-    noise = float(analog.NOISE_SIGMAS * params.noise_sigma(window)[0])
-    return {
-        "base_mv": 1e3 * base,
-        "window_ns": 1e9 * window,
-        "slope": slope,
-        "pair_out_mv": 1e3 * analog.PAIR_MISMATCH_3SIGMA_V * slope,
-        "comparator_mv": 1e3 * analog.COMPARATOR_RESIDUAL_V,
-        "noise_3sigma_mv": 1e3 * noise,
-    }
+    terms = {name: float(value) for name, value in params.terms(base, window, theta).items()}
+    slope = terms.pop("slope")
+    total = math.sqrt(sum(value ** 2 for value in terms.values()))
+    divide = analog.divider(case["rate_hz"])
+    systematic, _ = analog.conversion_error_db(params, case["pin_dbm"], high, case["rate_hz"],
+                                               case["duty"], case["phase"], divide)
+    figures = {"base_mv": 1e3 * base, "window_ns": 1e9 * window, "slope": slope,
+               "case_sys_db": float(systematic),
+               "random_db": 20 * math.log10(1 + total / slope / base)}
+    for name, value in terms.items():
+        figures[f"{name}_base_mv"] = 1e3 * value / slope
+    return figures
 
 
-def run(environ=os.environ):
+def pair_offset_mv(path):
+    return detector_post.figures(*detector_post.load(path))["offset_mv"]
+
+
+def run(systematic_only, environ=os.environ):
     corner = characterise.Corner(environ)
     raw = characterise.characterise(corner, ROOT)
+    if not systematic_only:
+        seeds = range(1, characterise.PAIR_SAMPLES + 1)
+        raw["pair_offsets_mv"] = characterise.pair_mismatch(corner, ROOT, seeds, pair_offset_mv)
     params = analog.Parameters(raw)
-    worst, details, table = analog.sweep(params)
+    signs = (0,) if systematic_only else (0, 1, -1)
+    worst, details, table = analog.sweep(params, signs)
     systematic = [case for case in details if case["sign"] == 0]
     figures = {
-        "err_db": worst["err_db"],
         "sys_db": max((case["err_db"] for case in systematic), key=abs),
         "worst_pin_dbm": worst["pin_dbm"],
         "worst_hi": worst["hi"],
@@ -52,7 +63,13 @@ def run(environ=os.environ):
         "carry_pct": 100 * float(params.detector.carry_fraction(
             1 / 10e6 - 0.5 / 10e6 - params.t_release + params.t_window)),
     }
-    figures.update(breakdown(params, worst))
+    if systematic_only:
+        return figures
+    figures = {"err_db": worst["err_db"], **figures,
+               "pair_3sigma_mv": 1e3 * params.pair_3sigma_v,
+               "pair_spread_mv": float(max(raw["pair_offsets_mv"]) - min(raw["pair_offsets_mv"])),
+               "pair_samples": params.pair_samples}
+    figures.update(budget(params, worst))
     curves = {"rates_hz": analog.RATES_HZ.tolist(), "duties": analog.DUTIES.tolist()}
     for high in analog.RANGES:
         powers, code = analog.transfer(params, high)
@@ -60,13 +77,17 @@ def run(environ=os.environ):
         curves[f"error_{high}"] = {name: values.tolist() for name, values in table[high].items()}
     (corner.folder / "model.json").write_text(json.dumps(
         {"corner": corner.name, "worst": worst, "cases": details, "figures": figures,
-         "curves": curves}, indent=1))
+         "pair_offsets_mv": raw["pair_offsets_mv"], "curves": curves}, indent=1))
     return figures
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--systematic", action="store_true",
+                        help="leave out the random terms and the pair's mismatch runs")
+    arguments = parser.parse_args()
     try:
-        figures = run()
+        figures = run(arguments.systematic)
     except (characterise.SimulationError, analog.ModelError, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
