@@ -38,7 +38,7 @@ XSHTN OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
 XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
 XPREAMP PIP PIN POP PON VBP VDD VSS preamp
 XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
-XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * loads: base blanking switches, the control's inputs, wires of the core
 CBLANK BLANK 0 30f
@@ -53,9 +53,6 @@ CSHRF SHRF 0 10f
 CSHTN SHTN 0 10f
 
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
-* The hold flip-flop starts cleared, or at ss_cold the loop through the strobe,
-* READY and its clear falls into its balanced point.
-.ic v(xphases.holdq)=0 v(xphases.xholdff.net5)=0
 
 .control
 save v(VDD) v(CMP) v(READY) v(LIP) v(LIN) v(STROBE)

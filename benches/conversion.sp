@@ -1,6 +1,8 @@
 weydet conversion at pin_dbm in the range hi
 
 .param pin_dbm=-4 hi=1
+* PA_EN high time and the RF envelope's flat top, 50% duty unless set
+.param pa_high=49.9n rf_top=49n
 
 .include ../spice/weydet_core.inc
 .include ../spice/weydet.inc
@@ -11,15 +13,15 @@ VIREF iref_supply 0 {vdd}
 IIREF iref_supply iref 10u
 RIREF iref_supply iref 10meg
 
-* PA: PA_EN at 10 MHz and 50% duty from 20 ns, RF follows it by 1 ns with 1 ns ramps.
+* PA: PA_EN at 10 MHz from 20 ns, RF follows it by 1 ns with 1 ns ramps.
 * A short pulse at 8 ns arms CMP_EN, as the train's previous pulse would, so the train's
 * first pulse is already compared. The port sees 160 mV peak at 0 dBm (board coupler and
 * 6 dB network).
 VPAARM pa_arm 0 PULSE(0 {vdd} 8n 100p 100p 1.9n 1)
-VPA pa_src pa_arm PULSE(0 {vdd} 20n 100p 100p 49.9n 100n)
+VPA pa_src pa_arm PULSE(0 {vdd} 20n 100p 100p {pa_high} 100n)
 RPA pa_src pa_en 50
 VENVARM env_arm 0 PULSE(0 1 9n 1n 1n 0.1n 1)
-VENV env env_arm PULSE(0 1 21n 1n 1n 49n 100n)
+VENV env env_arm PULSE(0 1 21n 1n 1n {rf_top} 100n)
 BRF rf_src 0 V = {0.16*pow(10,pin_dbm/20)} * v(env) * sin(2*pi*2.4e9*time)
 RRF rf_src rfin 25
 
@@ -60,11 +62,8 @@ CLOADR err 0 5f
 .save v(eoc) v(err) i(vdd) v(refin) v(ref_src)
 
 * operating point
-* The hold flip-flop, the strobe, READY and the flip-flop's clear form a loop, and at
-* ss_cold the solver falls into its balanced point unless the flip-flop starts cleared.
-* The drawn pair keeps the kit's HBT self-heating. At ff_hot, before the flip-flop was
-* started cleared, the operating point failed until its thermal nodes started at zero.
-.ic v(xdut.xcore.xphases.holdq)=0 v(xdut.xcore.xphases.xholdff.net5)=0
+* The drawn pair keeps the kit's HBT self-heating, and at ff_hot the operating point
+* fails unless its thermal nodes start at zero.
 .nodeset v(xdut.xcore.xdet.xqrf.t)=0 v(xdut.xcore.xdet.xqtn.t)=0
 
 .tran 1p 1u 0 12p

@@ -302,7 +302,7 @@ rpa pasrc pa_en 50
 vmark marksrc 0 {vdd}
 rmark marksrc markin 50
 xmark cmp_en markin vdd 0 sg13g2_buf_1
-xphases pa_en cmp_en ready win blank hold holdb az azb strobe vbp vdd 0 phases
+xphases pa_en cmp_en en ready win blank hold holdb az azb strobe vbp vdd 0 phases
 vlp lpsrc 0 0.352
 vln lnsrc 0 0.35
 rlp lpsrc lip 1k
@@ -315,7 +315,6 @@ cw_az az 0 20f
 cw_azb azb 0 20f
 cw_strobe strobe 0 10f
 .nodeset v(pa_en)=0 v(hold)=0 v(ready)=0
-.ic v(xphases.holdq)=0 v(xphases.xholdff.net5)=0
 .control
 set noaskquit
 save v(pa_en) v(win) v(hold) v(strobe) v(ready)

@@ -119,6 +119,10 @@ XINV8 BN8 B8 VDD VSS sg13g2_inv_2
 * tracks the ladder over corners and over the swing.
 XCACRF0 RFIN RFC cap_cmim w=58u l=58u $ 5.1 pF, 13 ohm in series at 2.4 GHz
 XRRFB RFC VCM VSS rppd w=0.5u l=9.6u b=0 $ 5 kohm to VCM, 50 ns with the coupling cap
+* The host's 10 ohm against the ladder's input puts REFC 1.7 to 4.7% low, depending on the
+* code. XRSH takes the middle of that from the RF side through the board's 25 ohm, so the
+* tone matches the RF within about 2% at every code instead of 0 to -4%.
+XRSH RFC VCM VSS rppd w=2u l=9.5u b=0 $ 1.3 kohm, about 2% with 25 ohm
 XMRF0 RFC GRF RFS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ copy of a leg switch
 XMRF1 RFC GRF RFS VSS sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=6.8p pd=48.5u ps=48.5u $ second copy, Ron/2 in all
 XCBRF0 RFS GRF cap_cmim w=14u l=14u $ bootstrap as in a leg

@@ -1,25 +1,31 @@
 * Phase generator: window, hold, strobe and auto-zero from PA_EN
-.subckt phases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
+.subckt phases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
 
 * input
 XPA PA PA_EN VDD VSS sg13g2_buf_2
 
 * window delay
-* A bias current ramps a capacitor up to an inverter's threshold. The current
-* is mirrored from IREF and the threshold follows VDD, so t_W spreads by about
-* 1.4x from ss_cold to ff_hot, where an rppd-cmim delay spreads by 1.6x or
-* more. Auto-zero ends one buffer delay before the window opens.
-XRAMPSRC RAMP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u $ 8 bias units, 40 uA, sunk by XRAMPCLR between pulses
-XRAMPCLR RAMP PAB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the ramp within 50 mV of VSS at 40 uA
-XRAMPCAP RAMP VSS cap_cmim w=9.2u l=9.2u $ 0.13 pF: 40 uA reaches VDD/2 in 1.9 ns
+* The ramp current mirrors the host's IREF through the bias block's PMOS
+* reference, whose low Vds gives the ramp 46 to 53 uA rather than 40 uA, least
+* at ss and -40 C. The sense stage's weak NMOS puts its threshold near
+* VDD - |Vtp|, which is lowest there too, so the ramp ends earlier where the
+* current and the gates are slow. Auto-zero ends one buffer delay before the
+* window opens.
+XRAMPSRC RAMP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u $ 8 bias units, sunk by XRAMPCLR between pulses
+XRAMPCLR RAMP PAB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the ramp within 25 mV of VSS against 53 uA
+XRAMPCAP RAMP VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets t_W near 2.1 ns at ff, 85 C, 1.14 V and bcs passives
 CRAMP RAMP VSS 5f $ wire estimate
-XRAMPSENSE RAMPB RAMP VDD VSS sg13g2_inv_4
-XAZEND AZEND RAMPB VDD VSS sg13g2_inv_1
+XSENSEP RAMPB RAMP VDD VDD sg13_lv_pmos w=4.48u l=0.13u as=1.52p ad=1.52p ps=9.64u pd=9.64u $ strong, its Vt sets the threshold
+XSENSEN RAMPB RAMP VSS VSS sg13_lv_nmos w=0.42u l=0.5u as=0.14p ad=0.14p ps=1.52u pd=1.52u $ weak and long: threshold 0.70 V at ss_cold, 0.79 V at ff, 85 C and 1.14 V
+* AZEND falls only when the buffered copy of RAMPB has risen too, so at the hold
+* edge it falls after HOLD has risen. Its rise at the window opening is not delayed.
+XRAMPBD RAMPBD RAMPB VDD VSS sg13g2_buf_1
+XAZEND AZEND RAMPB RAMPBD VDD VSS sg13g2_nand2_1
 XWOPEN WOPEN AZEND VDD VSS sg13g2_buf_1
 
 * hold
 XCLOCK PAB PA VDD VSS sg13g2_inv_1
-XHOLDFF HOLDQ HOLDQB PAB CMP_EN CLEARB VDD VSS sg13g2_dfrbp_1
+XHOLDFF HOLDQ HOLDQB PAB CMP_EN RESETB VDD VSS sg13g2_dfrbp_1
 XHOLD HOLD HOLDQ VDD VSS sg13g2_buf_4
 XHOLDB HOLDB HOLD VDD VSS sg13g2_inv_4
 
@@ -29,7 +35,18 @@ XHOLDB HOLDB HOLD VDD VSS sg13g2_inv_4
 XRDRIVE RDRIVE READY VDD VSS sg13g2_buf_1
 XRRES RDRIVE RRC VSS rppd w=0.5u l=34u b=0 $ 18 kohm with XRCAP: RC 3.6 ns
 XRCAP RRC VSS cap_cmim w=11.5u l=11.5u $ 0.2 pF
-XCLEAR CLEARB RRC VDD VSS sg13g2_inv_1
+XCLEAR CLEARB RRC EN VDD VSS sg13g2_nor2b_1
+
+* idle clear
+* The flip-flop is also cleared while EN is low, and once PA_EN has been low for
+* 26 to 40 ns, long after any READY. Cleared through READY alone, it has no
+* defined state at a DC operating point (the solver found it set with the latch
+* balanced and READY low), and a READY that never came would hold it set.
+XIDLEDRV IDLEDRV PA VDD VSS sg13g2_inv_1
+XIDLERES IDLEDRV IDLE VSS rppd w=0.5u l=283u b=0 $ 150 kohm with XIDLECAP: RC 45 ns, so the clear lands inside the 50 ns low time at 10 MHz
+XIDLECAP IDLE VSS cap_cmim w=14.1u l=14.1u $ 0.3 pF
+XIDLEDIS IDLE PA VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties XIDLECAP within 1 ns of PA_EN rising
+XIDLECLR RESETB IDLE CLEARB VDD VSS sg13g2_nor2b_1
 
 * strobe after the preamp settles
 XSDRIVE SDRIVE HOLD VDD VSS sg13g2_buf_1
@@ -43,8 +60,8 @@ XWIN WIN WOPEN CMP_EN HOLDB VDD VSS sg13g2_and3_2
 XBLANK BLANK WIN VDD VSS sg13g2_inv_2
 
 * auto-zero: from the end of the hold until the window delay of the next marked pulse
-* At the hold edge AZEND falls 10 to 20 ps ahead of HOLD, so AZ stays near 10 mV
-* only while both edges are fast. One more buffer on HOLD lifts AZ to 0.17 V there.
+* At the hold edge AZEND falls 20 to 40 ps after HOLD rises, and AZ still
+* moves by about 10 mV, coupled from HOLD.
 XAZ AZ AZEND CMP_EN HOLD VDD VSS sg13g2_a21oi_2
 XAZB AZB AZ VDD VSS sg13g2_inv_2
 

@@ -2,11 +2,14 @@
 .subckt rangenet IN BASE HI BLANK REF VSS
 
 * coupling
-xcs IN BASE cap_cmim w=9u l=9u $ C_S 123 fF, ten times the base node
+xcs IN BASE cap_cmim w=14u l=14u $ C_S 300 fF, so the base node costs 3% instead of 10%
 
 * high range shunt
-xcp BASE SHUNT cap_cmim w=8.15u l=8.15u $ 101 fF, sized at 2.4 GHz with the RF path's source impedance, so HI halves the base signal
-xmhi SHUNT HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4u ps=14u $ 30 ohm, a tenth of C_P's reactance at 2.4 GHz
+* R_P is of the ladder's rppd. At a slow corner the source's R C loses more in the
+* high range, and R_P weakens the shunt by as much, so the 2:1 holds at every corner.
+xcp BASE SHUNT cap_cmim w=12.75u l=12.75u $ C_P 250 fF, halves the base signal together with R_P
+xrp SHUNT SHUNTR VSS rppd w=2u l=2.83u b=0 $ R_P 400 ohm
+xmhi SHUNTR HIGATE VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.1p as=1.5p pd=10.4u ps=14u $ 30 ohm, a tenth of C_P's reactance at 2.4 GHz
 
 * blanking clamp
 * REF is VCM on both paths, the DC level of the ladder output and of RFM. The

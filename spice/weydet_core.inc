@@ -26,7 +26,7 @@ xpreamp PIP PIN POP PON VBP VDD VSS preamp
 xlatch LIP LIN STROBE EN CMP READY VDD VSS latch
 
 * phases
-xphases PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+xphases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * wire estimates between blocks
 cw_brf BRF VSS 2f

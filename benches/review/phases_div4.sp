@@ -22,7 +22,7 @@ RMARK MARKSOURCE MARKIN 50
 XMARK CMP_EN MARKIN VDD VSS sg13g2_buf_1
 
 * device under test
-XPHASES PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
 
 * latch as the READY source, inputs 2 mV apart from 1 kohm
 VLP LPSOURCE 0 0.352
@@ -43,12 +43,6 @@ CWIN WIN 0 10f
 
 * The operating point at ss_cold fails without a start near the bias levels.
 .nodeset v(PA_EN)=0 v(HOLD)=0 v(READY)=0 v(IREF)=0.6 v(VBN)=0.45 v(VBP)=0.55
-
-* The hold flip-flop, the strobe and the latch's READY close a loop through the
-* flip-flop's clear, and at ss with bcs passives the operating point falls into
-* its balanced solution. Holding Q and the slave node low for the operating
-* point alone avoids it.
-.ic v(xphases.holdq)=0 v(xphases.xholdff.net5)=0
 
 .control
 save v(VDD) v(PA_EN) v(CMP_EN) v(WIN) v(BLANK) v(HOLD) v(AZ) v(STROBE) v(READY) v(CMP)

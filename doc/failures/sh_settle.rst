@@ -1,0 +1,78 @@
+S/H too slow for a 2.5 ns window
+================================
+
+What failed
+  review_sh_settle needs the S/H output at the hold to reach 90% of the
+  increment that a long window settles to, with 80 mV bursts at the bases in
+  a 2.5 ns window (benches/sh_settle.sp). `signoff sim signoff/weydet.toml
+  sh_settle --corner tt,ss_cold,ff_hot`, with the drawn pair extracted and the
+  other blocks' schematics of the present tree, gives:
+
+  ========  ==========  ==========  ===========  ===========
+  corner    settle_rf   settle_tn   detector_rf  detector_tn
+  ========  ==========  ==========  ===========  ===========
+  tt        0.488       0.532       0.880        0.927
+  ss_cold   0.358       0.386       0.894        0.930
+  ff_hot    0.571       0.623       0.871        0.934
+  ========  ==========  ==========  ===========  ===========
+
+  Note that the RF detector output itself reaches only 0.87 to 0.89 of its
+  settled increment by the hold, so no S/H behind it can meet the row on the
+  RF side until the front end settles faster. The hand runs below used the
+  range net and phases of the previous revision, where the detector output
+  reached 0.94 (RF) and 0.95 (tone) at ss_cold.
+
+Cause
+  The transmission gate sits in a dead band at ss_cold. The PMOS follower puts
+  it at 0.75 V, so the NMOS half has 0.39 V of gate drive at 1.14 V and is off,
+  and the PMOS half has about 0.05 V of overdrive even with its body on the
+  follower output. A 40u lv PMOS with body on source measures 1.8 kohm there at
+  ss and -40 C (27 kohm at 0.65 V, 450 ohm at 0.85 V). A wider PMOS switch does
+  not help. In the bench, 40u with its body on the follower gave 0.54 and 80u
+  gave 0.38, because the switch stays near threshold and the follower then
+  drives the larger switch's own capacitance too.
+
+  We then moved the level down to where an NMOS switch has its full drive. The
+  PMOS follower (16 units, 80 uA) drives an NMOS follower (160u/0.13u) with a
+  200 uA sink mirrored inside the block from one VBP unit. That puts a 24u NMOS
+  switch with a half-size dummy at 0.22 V at ss_cold and 0.47 V at ff_hot, into
+  0.5 pF. Hand runs of the bench (plain ngspice, the same corner headers)
+  gave settle_min 0.913 at ss_cold and 0.903 at ff_hot, and track_min (the S/H
+  share over the detector's own share) 0.969 and 0.972. The droop runs below
+  are `signoff sim signoff/weydet.toml droop --at temp=85` and hand runs of
+  the same deck. But droop at 85 C went to +1.27 mV at tt and
+  +8.14 mV at ff_hot. Two leaks move the held node up:
+
+  ============================================  ==============  ==================
+  S/H variant (ff_hot, 85 C, droop bench)       with cmpnet     S/H alone
+  ============================================  ==============  ==================
+  landed S/H, 1 pF                              +0.35 mV        -0.70 mV
+  NMOS switch and dummy, 0.5 pF                 +8.14 mV        +6.52 mV
+  NMOS switch without dummy, 0.5 pF             +1.87 mV        -0.33 mV
+  NMOS switch without dummy, 1 pF               +0.91 mV        -0.19 mV
+  ============================================  ==============  ==================
+
+  The NMOS dummy's gate sits at VDD over an inverted channel at the held
+  level all through the hold, and its gate current (about 100 pA/um2 at ff_hot
+  and 85 C) charges the node. The comparator network adds about 50 pA through
+  its input capacitor, which the preamp's input gate leakage drives, and all of
+  that current lands on C_SH. The landed S/H's own leak (-0.7 mV) happens to
+  cancel it at 1 pF. So droop needs about 1 pF and no NMOS dummy biased into
+  inversion at VDD, and at 1 pF the NMOS follower needs about twice the current
+  to settle in time. That brings the followers to about 0.8 mW against the
+  1.6 mW power limit.
+
+Fix
+  Not landed. spice/sh.spice stays as it was, so review_sh_settle is still
+  missed (0.358 at ss_cold). The candidate circuit is kept in
+  build/h1/candidates/sh_nmos_follower.spice. Ways still open are a
+  bootstrapped NMOS switch at 1 pF, which keeps the gate drive at VDD at any
+  level and needs no inverted dummy, and a preamp input that leaks less into
+  the floating input node.
+
+  The bench's tone starts from a zero crossing. A cosine that starts at its
+  peak steps REFIN by the tone amplitude, kicks REFC from 0.20 V to 0.02 V and
+  VCM by 60 mV, and leaves the detector's rest drifting by 0.8 mV/ns at 10 ns
+  and still 0.1 mV/ns at 50 ns. Started from a zero crossing, the rest is
+  within 0.02 mV from 10 ns on. This is why the bench can start its first
+  burst at 20 ns.
