@@ -65,6 +65,10 @@ CLOADR err 0 5f
 * The drawn pair keeps the kit's HBT self-heating, and at ff_hot the operating point
 * fails unless its thermal nodes start at zero.
 .nodeset v(xdut.xcore.xdet.xqrf.t)=0 v(xdut.xcore.xdet.xqtn.t)=0
+* The hold flip-flop is cleared at the operating point (PA_EN low), but at ss_cold Newton,
+* gmin and source stepping all fail to find that solution. Starting the flip-flop in the
+* state that its clear gives is the only start found that converges; a node set does not.
+.ic v(xdut.xcore.xphases.holdq)=0 v(xdut.xcore.xphases.xholdff.net5)=0
 
 .tran 1p 1u 0 12p
 

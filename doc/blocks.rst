@@ -42,7 +42,7 @@ sh         IN OUT HOLD HOLDB VBP VDD VSS
 cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
 preamp     INP INN OUTP OUTN VBP VDD VSS
 latch      INP INN STROBE EN CMP READY VDD VSS
-phases     PA_EN CMP_EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
+phases     PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
 =========  =================================================================
 
 Signal conventions

@@ -67,7 +67,7 @@ noise                .noise of the front end (S/H outputs, tracking, with the
                      bases blanked and with the window open), of the bases at
                      the carrier, of the comparator network's clamps in
                      auto-zero, and of the preamplifier (below)
-pair mismatch        the detector_mismatch deck with seeds 1 to 10 and the
+pair mismatch        the detector_mismatch deck with seeds 1 to 6 and the
                      kit's mismatch models (model bench only, about
                      18 CPU-s a sample)
 ===================  =========================================================
@@ -89,17 +89,17 @@ Term               Where it comes from
 =================  ==========================================================
 pair mismatch      The model bench runs the detector_mismatch deck itself at
                    its own corner, with the kit's mismatch models and seeds
-                   1 to 10. The input-referred offsets give a sample sigma,
+                   1 to 6. The input-referred offsets give a sample sigma,
                    and we take 3 sigma at the upper end of its 95%
                    confidence interval (``s sqrt((N - 1) / chi2(0.05, N - 1))``,
-                   1.64 times the sample sigma at N = 10). It enters times
+                   2.09 times the sample sigma at N = 6). It enters times
                    the slope in the window
 comparator         0.5 mV at its input, the specification's bound. A
 residual           mismatch sample of the comparator costs about 45 CPU-s,
                    and from the few samples that would fit the bench the
                    upper 3-sigma bound comes out above 0.5 mV anyway
-                   (2.09 times the sample sigma at N = 6), so the bound is
-                   the smaller figure
+                   (2.09 times the sample sigma at N = 6, as for the pair),
+                   so the bound is the smaller figure
 noise              3 sigma of the sum of the generators below
 =================  ==========================================================
 

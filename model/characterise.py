@@ -42,7 +42,7 @@ BURSTS = (
 )
 # the kit's sections with mismatch models: MOS, resistors, capacitors, HBT
 MISMATCH_SECTIONS = ("mos", "res", "cap", "hbt")
-PAIR_SAMPLES = 10
+PAIR_SAMPLES = 6
 
 REST_FIRST = 10e-9
 REST = 16e-9

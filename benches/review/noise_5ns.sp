@@ -6,10 +6,11 @@
 .param emfrf={0.16*pwr(10, -4/20)}
 .param emfref={0.16*(1+hi)}
 
-* noise sources: white, sampled every 20 ps (25 GHz), sigma = sqrt(S / (2 dt))
+* noise sources: white, sampled every 40 ps (12.5 GHz), sigma = sqrt(S / (2 dt))
 * The S/H generators (hold switch, follower and its source) stand as one voltage at each
 * S/H input, sized from the front end's .noise at ss_cold; its density is set with --at.
-.param dt=20p kelvin={273.15 - 40}
+* The generators take ss_cold's temperature, where this bench is run.
+.param dt=40p kelvin={273.15 - 40}
 .param sh_density=0
 .param vsigma_rf={noise*sqrt(4*1.380649e-23*kelvin*25/(2*dt))}
 .param vsigma_host={noise*sqrt(4*1.380649e-23*kelvin*10/(2*dt))}

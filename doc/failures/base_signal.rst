@@ -56,10 +56,38 @@ Fix
   -0.007 to +0.030 V (signoff sim, tt, ss_cold and ff_hot process at
   1.14 V and -40 C).
 
+Second fix, the tone against the RF
+  REFC's loss is a share of the tone that the RF side did not have, so the
+  conversion read high by 0.2 to 0.3 dB. XRSH, 1.3 kohm of the ladder's
+  rppd from RFC to VCM, takes about 2% from the RF side through the board's
+  25 ohm, the middle of REFC's loss over the codes. base_gain then gives
+  (signoff sim, drawn pair extracted):
+
+  ======== ========= ========== ============================== =============
+  Corner   Gain low  Ratio      Match, worst (code 161 high)   REFC worst
+  ======== ========= ========== ============================== =============
+  tt       0.773     0.501      -1.8% (-0.7%)                  4.4%
+  ss_cold  0.763     0.503      -2.2% (-1.2%)                  4.2%
+  ff_hot   0.779     0.505      +2.2% (-0.2%)                  4.7%
+  ======== ========= ========== ============================== =============
+
+  The conversion at -4 dBm in the high range at tt then read code 163 for
+  161.4 (+0.11 dB, signoff sim, drawn pair extracted), against code 167
+  (+0.32 dB) before.
+
+Attempts on the three rows
+  1. C_S 300 fF, C_P 250 fF and R_P 400 ohm, kept (table above the second
+     fix): the ratio is met, the gain rises from 0.755 to 0.777 at ss_cold.
+  2. Clamps of 12u instead of 48u, not kept: REFC's loss at code 511 moved
+     only from 3.80 to 3.64% at ss_cold, and the tone left on the blanked
+     side comes back.
+  3. The RF shunt, kept: the match goes from -3.9..-3.3% to -2.2..+2.2%,
+     the gain falls by 2%, and REFC's loss is unchanged.
+
 Still open
-  The gain misses 0.9, and REFC's loss (1.6 to 4.5% over the codes) and
-  with it the tone against the RF (-0.2 to -3.5% over codes 161 to 511)
-  miss 1%. Both need a tone source whose resistance is low while the load
+  The gain misses 0.9, and REFC's loss (1.7 to 4.7% over the codes and
+  corners) and with it the tone against the RF (-2.2 to +2.2% over codes
+  161 to 511) miss 1%. Both need a tone source whose resistance is low while the load
   on REFC stays high, which a passive R-2R cannot give. A fully unary
   divider draws at most 0.25/R for the same output resistance, and a
   segmented ladder lies between the two.

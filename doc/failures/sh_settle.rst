@@ -76,3 +76,63 @@ Fix
   and still 0.1 mV/ns at 50 ns. Started from a zero crossing, the rest is
   within 0.02 mV from 10 ns on. This is why the bench can start its first
   burst at 20 ns.
+
+NMOS follower at 1 pF
+---------------------
+
+What failed
+  We kept 1 pF of hold capacitor and the NMOS follower with a plain NMOS
+  switch, and left out the dummy, so nothing on the held node is biased into
+  inversion during the hold. Droop is then met at every corner, but the S/H
+  tracks only 0.92 to 0.95 of the detector output and review_follower_slew
+  is missed by a wide margin. The figures are from `signoff sim
+  signoff/weydet.toml` (sh_settle, droop with `--at temp=85`, sh_slew) on
+  the drawn pair extracted and the other blocks' schematics. The slew figures
+  marked (hand) come from copies of the sh_slew deck cut at 107 ns, which
+  give the same slew_mv_ns as the full deck. Currents are the design values
+  of the bias units (the landed S/H draws 170 uA).
+
+  =============================  ======  =====================  =====================  =====================  ===================
+  variant (1 pF, no dummy)       uA/S/H  settle_min tt/ss/ff    track_min tt/ss/ff     droop mV tt/ss/ff      slew mV/ns tt/ss/ff
+  =============================  ======  =====================  =====================  =====================  ===================
+  60 uA PMOS, 150 uA sink, 24u   215     0.804 / 0.826 / 0.794  0.917 / 0.926 / 0.918  +0.23 / +0.05 / +0.92  86 / 100 / 83
+  100 uA PMOS, 200 uA sink, 24u  305     ss 0.837               ss 0.939                                      ff 103 (hand)
+  100 uA PMOS, 200 uA sink, 48u  305     ss 0.842               ss 0.945               +0.18 / +0.02 / +0.79  95 / 113 / 91
+  80 uA PMOS, 250 uA sink, 48u   335     0.830 / 0.847 / 0.819  0.947 / 0.951 / 0.948  +0.19 / +0.03 / +0.82  99 / 115 / 96
+  =============================  ======  =====================  =====================  =====================  ===================
+
+  A 320u NMOS follower instead of 160u changed track_min at ss_cold by less
+  than 0.003. With the follower's PMOS 40u wide, or its well on VDD, the slew
+  at ss_cold went from 100 to 87 and 93 mV/ns (hand).
+
+Cause
+  The slew row reads the follower output, and with a low-resistance switch
+  that node carries C_SH and the comparator network's input directly, about
+  1.5 pF. The detector output rises in steps of 40 to 50 mV, one for each
+  carrier peak, and the NMOS follower answers each step with its own time
+  constant, so its slope is set by gm over 1.5 pF rather than by a current
+  limit. The landed S/H passes the row only because its 4u PMOS switch keeps
+  C_SH away from the follower output. Doubling the sink current raised the
+  slew by about 15%, far short of the 1.5 to 1.8 times needed at ff_hot.
+
+  Hand runs of the sh_settle deck at ss_cold with the 250 uA variant show
+  where the lag sits. The PMOS follower output keeps the detector's own share
+  (0.892), the NMOS follower output falls to 0.854 and the hold node to 0.847.
+  With the sink replaced by an ideal 250 uA source track_min rose only to
+  0.957, with 400 uA of sink to 0.959, and with 0.5 pF of hold capacitor to
+  0.965. The follower output also creeps by about 1% of the increment over
+  the 17.5 ns window, so part of the shortfall does not scale with gm. These
+  runs used ideal sources and changed sizes for diagnosis only.
+
+  Droop is not the problem here. The switch's own junction leaks the held
+  node down by a few tenths of a millivolt at ff_hot and 85 C, which offsets
+  part of the comparator network's leak, and the 48u switch is better than
+  the 24u one for that reason.
+
+Fix
+  Not landed. spice/sh.spice stays as it was. The 250 uA variant is kept in
+  build/h4/candidates/sh_v8.spice. With C_SH near 1 pF for droop, a follower
+  that meets both review_sh_settle and review_follower_slew needs a lower
+  output impedance than a source follower gets from about 300 uA, or a load
+  on its output node that does not include the comparator network's 0.5 pF.
+  The comparator_offset row was not run on any of these variants.

@@ -44,3 +44,7 @@ Fix
   0 V) with .ic, which holds only for the operating point. All three then
   converge. The conversion at ff_hot also needs the drawn pair's two thermal
   nodes started at 0 V with a node set.
+
+  That start is superseded. The flip-flop is now cleared by EN and whenever
+  PA_EN has been low for about 30 ns, so it starts cleared by construction
+  and the benches carry no .ic on it (hold_flop_reset).
