@@ -315,15 +315,19 @@ class Parameters:
         # droop over the hold: the release follows READY, so the hold lasts to the strobe
         # whatever the pulse rate
         self.droop_v = abs(raw["droop"]["droop_mv"]) * 1e-3 * (self.t_strobe - self.t_hold) / 20e-6
-        noise = raw["noise"]
-        frequency, blanked = noise["front"][0], noise["front"][1]["density"]
-        opened = np.interp(frequency, noise["window"][0], noise["window"][1]["density"])
-        preamp = np.interp(frequency, noise["preamp"][0], noise["preamp"][1]["density"])
-        front = np.maximum(blanked, opened)
-        self.noise_density = (frequency, np.sqrt(front ** 2 + (preamp / noise["preamp_gain"]) ** 2))
-        self.clamp_sigma = noise["clamp_v"] / noise["clamp_share"]
-        self.carrier_density = noise["carrier_density"]
-        # pair mismatch from the model bench's own mismatch runs; None leaves the random terms out
+        # noise and pair mismatch from the model bench's own runs; without them the model
+        # has no random terms
+        self.noise_density = self.clamp_sigma = self.carrier_density = None
+        noise = raw.get("noise")
+        if noise is not None:
+            frequency, blanked = noise["front"][0], noise["front"][1]["density"]
+            opened = np.interp(frequency, noise["window"][0], noise["window"][1]["density"])
+            preamp = np.interp(frequency, noise["preamp"][0], noise["preamp"][1]["density"])
+            front = np.maximum(blanked, opened)
+            self.noise_density = (frequency,
+                                  np.sqrt(front ** 2 + (preamp / noise["preamp_gain"]) ** 2))
+            self.clamp_sigma = noise["clamp_v"] / noise["clamp_share"]
+            self.carrier_density = noise["carrier_density"]
         offsets = raw.get("pair_offsets_mv")
         self.pair_samples = None if offsets is None else len(offsets)
         self.pair_3sigma_v = None if offsets is None else 1e-3 * three_sigma_upper(offsets)
@@ -349,8 +353,8 @@ class Parameters:
 
     def terms(self, amplitude, window, theta):
         """Each random term as a 3-sigma offset at the S/H outputs, and the slope there."""
-        if self.pair_3sigma_v is None:
-            raise ModelError("no mismatch runs of the pair at this corner")
+        if self.pair_3sigma_v is None or self.noise_density is None:
+            raise ModelError("no noise or mismatch runs at this corner")
         detector = self.detector
         slope = detector.slope("rf", amplitude) * detector.settle("rf", window, theta)
         shape = np.shape(window)

@@ -473,8 +473,9 @@ def pair_mismatch(corner, root, seeds, offset_mv):
     return offsets
 
 
-def characterise(corner, root):
-    """Run every block deck at the corner; return the raw results for the fits."""
+def characterise(corner, root, noise_runs=True):
+    """Run the block decks at the corner; return the raw results for the fits. The noise
+    runs serve only the random terms."""
     vdd = corner.vdd
     results = {"corner": corner.name, "vdd": vdd, "temp": corner.temp}
 
@@ -497,6 +498,8 @@ def characterise(corner, root):
     folder = run_deck(corner, "droop", droop_deck(bench), ["droop.txt"])
     results["droop"] = read_pairs(folder / "droop.txt", ("droop_mv", "held_step_mv"))
 
+    if not noise_runs:
+        return results
     folder = run_deck(corner, "noise_front", NOISE_FRONT_DECK, ["noise.txt", "front.txt"])
     noise = read_pairs(folder / "noise.txt", ("front_v",))
     noise["front"] = read_wrdata(folder / "front.txt", ("density",), rows=50)

@@ -43,7 +43,7 @@ def pair_offset_mv(path):
 
 def run(systematic_only, environ=os.environ):
     corner = characterise.Corner(environ)
-    raw = characterise.characterise(corner, ROOT)
+    raw = characterise.characterise(corner, ROOT, noise_runs=not systematic_only)
     if not systematic_only:
         seeds = range(1, characterise.PAIR_SAMPLES + 1)
         raw["pair_offsets_mv"] = characterise.pair_mismatch(corner, ROOT, seeds, pair_offset_mv)

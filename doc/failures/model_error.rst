@@ -163,3 +163,75 @@ Status
   larger base signal by itself will therefore not close the row at ss_cold.
   The systematic error of 5 ns bursts and the slope in the short window at
   ss_cold have to improve as well.
+
+Second round: the front end and the model's random terms
+--------------------------------------------------------
+
+What changed in the model
+  The pair's mismatch now comes from the model bench's own mismatch runs of
+  the detector_mismatch deck (3 sigma at the upper end of its 95% interval),
+  and the noise term gained the clamps' kT/C, the window-open front end and
+  the carrier noise mixed down in the detector (doc/model.rst). The pair's
+  term fell from 1.5 mV to 0.2 to 0.6 mV, and the noise rose by the clamps'
+  0.16 mV rms. The noise is now the largest term at every corner.
+
+Attempts
+  Each was run with ``signoff sim signoff/weydet.toml model --corner
+  tt,ss_cold,ff_hot`` in a copy of the project (drawn pair extracted, other
+  blocks schematic). Figures are the model's, at the worst case of each
+  corner, with each random term referred to the base as a 3-sigma amplitude
+  (mV); Sys is the error without random terms at that case.
+
+  1. Range net with C_S 300 fF, C_P 250 fF and R_P, the RF shunt, the phases
+     block with its window delay centred (ten pair samples).
+  2. As 1 with the previous range net (C_S 123 fF, C_P 101 fF).
+  3. As 1 with the model's detector characterised in each range (not kept,
+     see model_agreement below), and the S/H of the NMOS follower into
+     0.5 pF (doc/failures/sh_settle.rst), which settles in the window but
+     breaks droop at 85 C.
+
+  ======= ======= ====== ====================== ==== ===== ==== ===== ===== =====
+  Attempt Corner  err_db Worst case             Base Slope Pair Comp. Noise Sys
+  ======= ======= ====== ====================== ==== ===== ==== ===== ===== =====
+  1       tt      -0.83  -9.75 dBm low, 10 MHz  40.2 0.350 0.23 1.43  2.47  -0.17
+  1       ss_cold +1.14  -3.75 dBm high, 10 MHz 39.8 0.279 0.24 1.79  2.27  +0.47
+  1       ff_hot  -1.13  -9 dBm low, 10 MHz     44.2 0.367 0.23 1.36  2.88  -0.30
+  2       tt      -1.05  -10 dBm low, 10 MHz    37.1 0.353 0.58 1.42  2.62  -0.18
+  2       ss_cold +0.92  -4 dBm high, 10 MHz    34.8 0.279 0.55 1.79  2.38  +0.11
+  2       ff_hot  -1.30  -9.75 dBm low, 10 MHz  38.4 0.363 0.58 1.38  3.15  -0.38
+  3       tt      +1.43  -4 dBm high, 10 MHz    39.1 0.428 0.26 1.17  2.80  +0.72
+  3       ss_cold +1.30  -4 dBm high, 50 kHz    38.7 0.583 0.26 0.86  1.92  +0.82
+  3       ff_hot  -2.08  -10 dBm low, 10 MHz    39.4 0.344 0.25 1.45  3.99  -0.87
+  ======= ======= ====== ====================== ==== ===== ==== ===== ===== =====
+
+  Every worst case but one is a 5 ns burst (10 MHz, 5% duty). The random
+  part alone is 0.56 to 0.72 dB there: the noise and the comparator's
+  residual, divided by a slope of 0.28 to 0.37 in a 2.9 to 3.1 ns window, are
+  4 to 7% of a 40 mV base. Attempt 1 is the landed design.
+
+The model at its agreement point
+  model_agreement now compares at -4 dBm in the high range with 5 ns bursts.
+  The transistor conversions (agreement bench, signoff sim) read 169 at tt,
+  164 at ss_cold and 165 at ff_hot, +0.42, +0.16 and +0.21 dB.
+
+  ======================================= ====== ======= ======
+  Model                                   tt     ss_cold ff_hot
+  ======================================= ====== ======= ======
+  landed (low range characterised)        162    not run 159
+  both ranges characterised               173    179     167
+  both ranges, short windows at 40 mV     183    188     161
+  ======================================= ====== ======= ======
+
+  The second and third were hand runs of the agreement bench's model part on
+  the same netlists. Characterising the high range moved tt and ff_hot
+  within 4 LSB but put ss_cold 15 LSB high and model_systematic to 1.23 dB
+  there, because its law fits per side came out far apart (n of 1.28 and
+  2.06 at ss_cold). Neither was kept. The model's settling is one time
+  constant per side fitted at one amplitude, and the short windows need more
+  than that.
+
+Status
+  model_error and model_agreement stay open with the figures of the CI run
+  in the README. Closing model_error needs a larger slope in the short
+  window (an S/H that settles there and still holds at 85 C), less noise at
+  the S/H outputs, or a comparator residual from block simulations.
