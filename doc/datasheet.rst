@@ -147,13 +147,22 @@ describes it. The rest of the IP is schematic, with estimated wire loads.
 Open items
 ----------
 
-Two rows of the specification are missed after three recorded attempts and
-stay in ``signoff/pending`` with their best figures:
+Seven rows are missed after three recorded attempts and stay in
+``signoff/pending`` with their best figures:
 
-* model_error: the detection error over the whole sweep reaches more than
-  0.8 dB at the bottom of the high range, mostly with 5 ns bursts, once the
-  random terms are added at their bounds (failure note "Model detection error
-  at the bottom of the ranges"). Without them the model's error stays within
-  model_systematic's 0.8 dB at every corner.
+* model_error: the detection error over the whole sweep reaches 1.1 dB at
+  ss_cold and ff_hot with 5 ns bursts at the bottom of a range, where the
+  short window's slope divides the comparator's residual and the noise
+  (failure note "Model detection error at the bottom of the ranges"). Without
+  the random terms the model's error stays within model_systematic's 0.8 dB
+  at every corner.
+* model_agreement: with 5 ns bursts the model reads 6 to 7 LSB below the
+  transistors at tt and ff_hot.
+* review_sh_settle: the S/H reaches 36 to 57% of a settled increment in a
+  2.5 ns window (failure note "S/H too slow for a 2.5 ns window").
+* review_base_gain, review_base_match and review_reference_loading: the base
+  gets 0.76 to 0.78 of the detector input, the tone matches the RF within
+  2.2%, and the reference node sits up to 4.7% low against the host's 10 ohm
+  (failure note "Base signal against the reference load").
 * control_sar_clock_min: 39.5 kHz against 40 kHz, as analysed in the design
   review (finding 7).

@@ -241,27 +241,27 @@ Cases of the review of the model, the control and the drawn pair
      - REFIN loading: REFC 1.7 to 4.7% low over the codes, so the conversion read +0.22 to +0.32 dB
      - margin loss on every conversion row
      - XRSH, 1.3 kohm of rppd from RFC to VCM, takes the middle of REFC's loss from the RF side through the board's 25 ohm. REFC itself is unchanged: within 1% needs a ladder R near 1.8 kohm
-     - conversion at -4 dBm in the high range, tt (signoff sim): code 163 for 161.4, +0.11 dB (was +0.32 dB); base_gain: review_base_match -2.2 to +2.2% and review_reference_loading 4.7%, open, pending
+     - conversion_corners, CI run: +0.01 to +0.21 dB at every corner (+0.22 to +0.32 dB before); base_gain: review_base_match -2.2 to +2.2% and review_reference_loading 4.7%, open, pending
    * - R3-4
      - The model took the pair's mismatch and the comparator's residual at the specification's bounds
      - pessimistic model_error
      - The model bench runs the detector_mismatch deck at its own corner with six seeds and takes 3 sigma at the upper end of its 95% interval. The comparator stays at its bound, because a sample costs 45 CPU-s (doc/model.rst)
-     - model bench, CI run: pair term 0.2 to 0.6 mV at the input, against 1.5 mV before
+     - model bench, CI run: the pair's term is 0.24 to 0.26 mV at the input, against 1.5 mV before
    * - R3-5
      - Noise left out: the clamp kT/C frozen at the end of auto-zero, the source, R_M and ladder noise while the window is open, and carrier noise mixed down in the detector
      - optimistic model_error
      - All three are in the model's noise term (doc/model.rst). benches/review/noise_5ns.sp holds 52 bursts of 5 ns at ss_cold with seeded trrandom sources at the RF and host resistances, the base resistors and the S/H inputs, against a run without them
-     - model bench, CI run: the clamp adds 0.16 mV rms differential at tt; the noise is the largest random term at every corner. The review bench did not finish within its run time at ss_cold, so its figure is not recorded. Open
+     - model bench, CI run: the noise is the largest random term at every corner (2.3 to 2.9 mV at the base, 3 sigma). The review bench stopped with "timestep too small" at ss_cold, with and without its noise sources, so its figure is not recorded (doc/model.rst). Open
    * - R3-6
      - The model missed the transistors by 4 to 6 LSB with 5 ns bursts, where model_error is decided
      - breaks model_agreement at its new point
      - None kept. Two mended fits were tried (doc/failures/model_error.rst): the detector characterised in each range, and the short windows characterised at 40 mV instead of 80 mV. Both agreed worse at ss_cold
-     - agreement bench at 5 ns bursts (signoff sim): model 162 against transistors 169 at tt and 159 against 165 at ff_hot; transistors 164 at ss_cold. Open, pending
+     - agreement bench at 5 ns bursts, CI run: model 162 against transistors 169 (tt), 167 against 164 (ss_cold), 159 against 165 (ff_hot). Open, pending
    * - R3-7
      - The hold flip-flop had no reset, so the benches started it with `.ic`
      - hides a start-up fault
      - EN and an idle clear (PA_EN low for 26 to 40 ns) clear the flip-flop (doc/failures/hold_flop_reset.rst). phases_div4, comparator_offset and the model's phases deck run without `.ic`. At ss_cold the whole circuit's operating point is still not found without it (Newton, gmin and source stepping fail; a node set does not help), so the conversion deck keeps the `.ic` as a start only: the state it sets is the one that the clear gives
-     - phases_div4 at every corner and crossing, comparator_offset at tt, the conversion at tt without `.ic` (code 163, signoff sim); the conversion at ss_cold with it (CI run). Partly open
+     - phases_div4 at every corner and crossing, comparator_offset at tt, the conversion at tt without `.ic` (code 163, signoff sim); the conversion at every corner with it (CI run, codes 163 to 165 and 323 to 327 at -4 dBm). Partly open
 
 Crossings
 ---------

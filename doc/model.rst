@@ -137,6 +137,39 @@ boundary), duty cycles of 5, 10, 20, 35 and 50%, and eight carrier phases.
 model.err_db is the worst signed error and sys_db the same without the random
 terms. The bench also prints the terms at the worst case.
 
+Error budget at the worst case
+------------------------------
+
+The model bench prints the terms at the worst case of its corner. From the
+CI run of this revision (model, drawn pair extracted, other blocks
+schematic), each random term referred to the base as a 3-sigma amplitude:
+
+=======  =======================  =====  =====  =====  ==========  =====  ======  ======  ======
+Corner   Worst case               Base   Slope  Pair   Comparator  Noise  Sys     Random  Total
+                                  mV            mV     mV          mV     dB      dB      dB
+=======  =======================  =====  =====  =====  ==========  =====  ======  ======  ======
+tt       -9.75 dBm low, 10 MHz    40.2   0.350  0.26   1.43        2.47   -0.17   0.60    -0.83
+ss_cold  -3.75 dBm high, 10 MHz   39.8   0.279  0.26   1.79        2.27   +0.47   0.61    +1.14
+ff_hot   -9 dBm low, 10 MHz       44.2   0.367  0.24   1.36        2.88   -0.30   0.61    -1.13
+=======  =======================  =====  =====  =====  ==========  =====  ======  ======  ======
+
+Every worst case is a 5 ns burst at 5% duty, a window of 2.9 to 3.1 ns.
+The slope is that of the S/H output in the window, which divides the
+comparator's residual and the noise when they are referred to the base.
+The total is the error of the conversion with the random terms' root sum
+square added to the decision. It is not the sum of the two columns before
+it, because the code moves in whole steps.
+
+The review bench benches/review/noise_5ns.sp is meant to check the noise
+estimate: 52 bursts of 5 ns at ss_cold, with seeded trrandom sources at
+the RF and host resistances, the base resistors and the S/H inputs (the
+S/H's generators as one white source of 10.5 nV/rtHz at its input, sized
+from the window-open .noise at ss_cold), against a run without them. It is
+run by hand, because with noise sampled every 20 ps a run did not finish
+in 40 minutes. With 40 ps both runs stopped with "timestep too small" (the
+run without noise sources at 80 ps, the one with them at 48.7 ns), so no
+figure is recorded yet.
+
 Limits of the model
 -------------------
 

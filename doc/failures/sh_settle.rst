@@ -64,8 +64,8 @@ Cause
 
 Fix
   Not landed. spice/sh.spice stays as it was, so review_sh_settle is still
-  missed (0.358 at ss_cold). The candidate circuit is kept in
-  build/h1/candidates/sh_nmos_follower.spice. Ways still open are a
+  missed (0.358 at ss_cold). The candidate's sizes are given above, and its
+  netlist is not kept in the tree. Ways still open are a
   bootstrapped NMOS switch at 1 pF, which keeps the gate drive at VDD at any
   level and needs no inverted dummy, and a preamp input that leaks less into
   the floating input node.
@@ -130,8 +130,8 @@ Cause
   the 24u one for that reason.
 
 Fix
-  Not landed. spice/sh.spice stays as it was. The 250 uA variant is kept in
-  build/h4/candidates/sh_v8.spice. With C_SH near 1 pF for droop, a follower
+  Not landed. spice/sh.spice stays as it was. The variants' sizes are in the table above,
+  and their netlists are not kept in the tree. With C_SH near 1 pF for droop, a follower
   that meets both review_sh_settle and review_follower_slew needs a lower
   output impedance than a source follower gets from about 300 uA, or a load
   on its output node that does not include the comparator network's 0.5 pF.

@@ -34,19 +34,19 @@ figures with the IP's ports, timing and curves.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion_corners | within 0.8 dB | +0.22 to +0.32 dB (codes 331 to 333 for 322.6, and 167 for 161) | tt, ss_cold, ff_hot; -4 dBm, both ranges | transistors | met |
-| conversion_low_tt | within 0.8 dB | -0.01 dB (0 dBm, code 511) and +0.29 dB (-10 dBm, code 167 for 161.4) | tt, low range | transistors | met |
+| conversion_corners | within 0.8 dB | +0.01 to +0.21 dB (codes 323 to 327 for 322.6, and 163 to 165 for 161.4) | tt, ss_cold, ff_hot; -4 dBm, both ranges | transistors | met |
+| conversion_low_tt | within 0.8 dB | -0.01 dB (0 dBm, code 511) and +0.09 dB (-10 dBm, code 163 for 161.4) | tt, low range | transistors | met |
 | conversion_high_tt | within 0.8 dB | +0.01 dB (code 511 for 510.3) | tt, +6 dBm, high range | transistors | met |
-| power | at most 1.6 mW | 1.16 mW | tt, +6 dBm, high range | transistors | met |
-| detector_mismatch | 3-sigma within 1.5 mV | -0.47 to +0.31 mV | tt, 50 samples | transistors, drawn pair | met |
-| comparator_offset | within 0.5 mV, every sample | -0.225 to +0.225 mV | tt, 30 samples | schematic | met |
+| power | at most 1.6 mW | 1.17 mW | tt, +6 dBm, high range | transistors | met |
+| detector_mismatch | 3-sigma within 1.5 mV | -0.08 to +0.27 mV | tt, 50 samples | transistors, drawn pair | met |
+| comparator_offset | within 0.5 mV, every sample | -0.275 to +0.225 mV | tt, 30 samples | schematic | met |
 | wake | at most 2 us | 1.16 to 1.60 us | ss_cold worst | transistors | met |
 | droop | within 1 mV | 0.03 to 0.35 mV | ff_hot worst, 85 C | transistors | met |
-| base_headroom | at most 0.15 V | -0.004 to +0.032 V | 1.14 V, -40 C | transistors | met |
-| base_swing | at most 160 mV | 114 to 129 mV | 1.14 V, -40 C | transistors | met |
-| model_error | within 0.8 dB | +0.86 dB (tt), +1.30 dB (ss_cold), -1.05 dB (ff_hot) | bottom of a range, mostly 10 MHz and 5% duty | model | missed, pending |
-| model_agreement | within 3 LSB | 0 LSB (167 against 167) | every corner, -4 dBm, high range | model and transistors | met |
-| control_sar_clock_min | at least 40 kHz | 39.50 kHz | just above 158 kHz | control model | missed, pending |
+| base_headroom | at most 0.15 V | -0.011 to +0.028 V | 1.14 V, -40 C | transistors | met |
+| base_swing | at most 160 mV | 125 to 128 mV | 1.14 V, -40 C | transistors | met |
+| model_error | within 0.8 dB | -0.83 dB (tt), +1.14 dB (ss_cold), -1.13 dB (ff_hot) | bottom of a range, 10 MHz and 5% duty | model | missed, pending |
+| model_agreement | within 3 LSB | -7 LSB (tt, 162 against 169), +3 (ss_cold, 167 against 164), -6 (ff_hot, 159 against 165) | -4 dBm, high range, 5 ns bursts | model and transistors | missed, pending |
+| control_sar_clock_min | at least 40 kHz | 39.50 kHz | just above 158 kHz | control model | missed, pending (out of reach; see below) |
 | control_sar_clock_max | at most 160 kHz | 160.0 kHz | every boundary | control model | met |
 | control_eoc_clocks | exactly 10 | 10 | | control model | met |
 | control_first_reading | at most 1 ms | 0.83 ms | 50 kHz | control model | met |
@@ -55,30 +55,40 @@ figures with the IP's ports, timing and curves.
 | flow_violations | none | 0 | | routed control | met |
 | flow_slack_slow, flow_slack_fast | at least 0 | 0.296 ns, 0.123 ns (both hold) | 5% derate | routed control | met |
 | model_error_stretch (stretch) | within 0.5 dB | as model_error | | model | missed |
-| sleep_current (stretch) | at most 1 uA | 0.02 to 0.83 uA, with PA_EN pulsing at 10 MHz and REFIN running | 85 C, ff_hot worst | transistors | met |
+| sleep_current (stretch) | at most 1 uA | 0.02 to 0.85 uA, with PA_EN pulsing at 10 MHz and REFIN running | 85 C, ff_hot worst | transistors | met |
 | pair_mismatch (detpair.toml) | 3-sigma within 1.5 mV | -0.45 to +0.24 mV | tt, 50 samples, the drawn pair alone | extracted | met |
 | drc, lvs (detpair.toml) | no error, a match | no error, a match | the drawn pair | layout | met |
-| model_systematic (own) | within 0.8 dB | +0.34 to +0.56 dB | ss_cold worst | model, no random terms | met |
-| review_follower_slew (own) | at least 150 mV/ns | 303 to 376 mV/ns | ff_hot worst | transistors | met |
-| review_window_delay (own) | 2.0 to 3.0 ns | 2.14 to 2.96 ns | ss_cold worst | transistors | met |
-| review_unmarked_* (own) | WIN, HOLD, STROBE at most 0.1 V, AZ at least 1 V | at most 2 mV, AZ at least 1.12 V | every corner | transistors | met |
+| model_systematic (own) | within 0.8 dB | -0.57 to +0.55 dB | ff_hot and ss_cold | model, no random terms (model_sys bench) | met |
+| review_follower_slew (own) | at least 150 mV/ns | 297 to 422 mV/ns | ff_hot worst | transistors | met |
+| review_window_delay (own) | 2.0 to 3.0 ns | 2.22 to 2.70 ns | ss_cold worst | transistors | met |
+| review_window_delay_mismatch (own) | 2.0 to 3.0 ns, every sample | 2.672 to 2.741 ns | ss_cold, 6 samples | transistors | met |
+| review_unmarked_* (own) | WIN, HOLD, STROBE at most 0.1 V, AZ at least 1 V | at most 2.3 mV, AZ at least 1.12 V | every corner | transistors | met |
+| review_sh_settle (own) | at least 0.9 | 0.36 (ss_cold) to 0.57 (ff_hot) | 80 mV bursts, 2.5 ns window | transistors | missed, pending |
+| review_base_gain (own) | at least 0.9 | 0.763 to 0.779 | low range | transistors, AC | missed, pending |
+| review_base_range (own) | 0.485 to 0.515 | 0.501 to 0.505 | high over low | transistors, AC | met |
+| review_base_match (own) | within 1% | -2.2 to +2.2% | codes 161 to 511, both ranges | transistors, AC | missed, pending |
+| review_reference_loading (own) | within 1% | 4.2 to 4.7% (1.7% with one leg on) | worst code | transistors, AC | missed, pending |
 
-Two rows stay open in `signoff/pending` with their best figures after three recorded attempts
-each. model_error misses at the bottom of each range once the random terms are added at the
-specification's own bounds (pair 1.5 mV, comparator 0.5 mV) together with the noise at 3
-sigma (an estimate from .noise): doc/failures/model_error.rst. control_sar_clock_min misses by
-1.25% at the one-pulse ambiguity of the rate count, as the design review foresaw:
-doc/failures/sar_clock_min.rst. All four planted faults are caught: a hold switch ten times
-too wide fails droop, R_M drawn as a 2R leg fails model_systematic, the rate count's first limit
-one pulse high fails the logic bench, and a missing via under the lower row of hold capacitors
-fails the pair's LVS. The model's planted fault is aimed at model_systematic, because
-model_error already misses without it and the agreement bench would rerun three transistor
-conversions for it.
+Seven rows stay open in `signoff/pending` with their best figures and recorded attempts.
+model_error misses at 10 MHz and 5% duty, where the 3 ns window gives a slope of only 0.28 to
+0.37 at the S/H output, so the comparator's 0.5 mV and the noise (an estimate from .noise,
+0.7 to 1.1 mV at 3 sigma at the S/H outputs) are 4 to 7% of a 40 mV base
+(doc/failures/model_error.rst, with the error budget of each attempt). The S/H that would
+lift that slope (review_sh_settle) was tried three ways and none kept droop and the follower's
+slew as well (doc/failures/sh_settle.rst). model_agreement misses at its new point, 5 ns bursts,
+because the model's short-window settling is fitted at one amplitude in the low range. The
+base gain, the tone against the RF and the reference node's loading conflict in a passive R-2R
+with the host's 10 ohm (doc/failures/base_signal.rst). control_sar_clock_min is out of reach
+as the design review foresaw (doc/failures/sar_clock_min.rst). Its locked row holds the three
+records as text, and signoff reads each entry as a file path, so that row shows as an error in
+the report until the lock names record files.
 
-The conversion reads high by 0.2 to 0.3 dB at -4 dBm at every corner (code 167 for 161 in the
-high range). What remains is mostly REFIN loading: the host's 10 ohm against the ladder's own
-input resistance puts the reference node 3.1% low at code 161 (benches/review/atten_ladder.sp).
-The model sees the same loading through its AC run of the attenuator and reads the same code.
+The conversion now reads within +0.21 dB at -4 dBm at every corner (+0.32 dB before). An
+rppd shunt on the RF path takes the middle of the reference node's code-dependent loss from
+the RF side (doc/failures/base_signal.rst). All four planted faults are caught: a hold switch
+ten times too wide fails droop, R_M drawn as a 2R leg fails model_systematic, the rate count's
+first limit one pulse high fails the logic bench, and a missing via under the lower row of hold
+capacitors fails the pair's LVS.
 
 The drawn detector pair is in doc/detpair_layout.rst.
 
@@ -124,9 +134,10 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 
 | Bench | What it runs | Figures | CPU of one run | Runs in CI |
 |---|---|---|---|---|
-| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 451 to 554 s | 9 |
-| agreement | the model's block decks, then the conversion at -4 dBm in the high range | code_diff_lsb | 671 to 693 s | 3 |
-| model | attenuator AC at 182 codes, detector pair with range nets and S/Hs in seven bursts, phases, droop, .noise; fit and sweep | err_db, sys_db and the worst case's terms | 65 to 78 s | 3, and 3 more for the fault |
+| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 659 to 829 s | 9 |
+| agreement | the model's block decks, then the conversion at -4 dBm in the high range with 5 ns bursts | code_diff_lsb | about 600 to 700 s | 3 |
+| model | attenuator AC at 182 codes, detector pair with range nets and S/Hs in seven bursts, phases, droop, four .noise runs, six mismatch runs of the detector_mismatch deck; fit and sweep | err_db, sys_db and the worst case's budget | about 3.5 min (sim) | 3 |
+| model_sys | the model's block decks without noise and mismatch runs; fit and sweep without random terms | sys_db | about 80 s (sim) | 3, and 3 more for the fault |
 | detector_mismatch | bias, attenuator, range nets, drawn pair, S/H loads | offset_mv, static_mv | about 13 s (sim, 8 ps step); 21 to 29 s (prev., 5 ps step) | 50 |
 | comparator_offset | bias, two S/H, comparator network, preamp, latch, phases; eight trials of a search | offset_mv | 37 to 52 s (prev.) | 30 |
 | wake | bias, attenuator, range nets, drawn pair, S/H loads, from sleep | settle_us | 3 s (prev.) | 3 |
@@ -134,23 +145,28 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 | headroom | bias, attenuator, range nets, drawn pair at the top of each range | vbc_v, base_mv | 13 to 14 s (prev.) | 6 |
 | sleep | the whole IP held in reset, PA_EN pulsing, REFIN running | i_ua | 456 to 481 s | 3 |
 | sh_slew | S/H pair driven from the drawn pair at +6 dBm | slew_mv_ns | about 100 s (sim, 8 ps step) | 3 |
-| phases_div4 | phases with CMP_EN marking every fourth pulse | t_w_ns, unmarked-pulse levels, az_glitch_v | 36 to 38 s (prev.) | 3 |
+| phases_div4 | phases with CMP_EN marking every fourth pulse | t_w_ns, unmarked-pulse levels, az_glitch_v | 36 to 38 s (prev.) | 3, and 6 mismatch samples at ss_cold |
+| sh_settle | bias, attenuator, range nets, drawn pair, both S/Hs with the comparator network, 5 ns and 20 ns bursts | settle_min and each side's shares | 18 to 22 s (sim) | 3 |
+| base_gain | AC at 2.4 GHz of the front end at 10 codes in both ranges | gain_low, range_ratio, match_pct, refc_loss_pct | about 9 s (sim) | 3 |
 | control_model | the control's model over 232 rates, 3 duty cycles and 27 phases | sar_khz_min, sar_khz_max, eoc_clocks, first_ms | under 1 s | 1 |
 | logic | the control's RTL in Icarus, 41 cases and a reset test | failures, reset_unknowns | under 1 s | 1, and 1 more for the fault |
 | flow | the control through the stock OpenROAD flow, KLayout DRC, OpenSTA at the slow and fast corners | violations, slack_slow_ns, slack_fast_ns | 107 s (wall, two threads) | 1 |
 | pair_mismatch (detpair.toml) | the drawn pair alone, with bias and S/H loads | offset_mv | 7 to 14 s (prev.) | 50 |
 
-The whole `bash .ci/run` in a clean clone with an empty HOME took 29 minutes of wall time on 8
-cores and 188 CPU-minutes (3.13 CPU-hours, user and system, from the shell's `times`), with the
-machine otherwise idle. Repeated on this revision it took 28 minutes and 185 CPU-minutes
-(3.09 CPU-hours), and every figure in spec/values.csv was the same. Of the benches' runs, the conversion took 74 minutes, the agreement 34,
-sleep 23, and the model 4 (7 with its fault's runs). No single run took more than 12 minutes.
+The whole `bash .ci/run` in a clean clone with an empty HOME took 33 minutes of wall time on 8
+cores and 240 CPU-minutes (4.0 CPU-hours, user and system, from the shell's `times`), with the
+machine otherwise idle. That is over the 3.5 CPU-hours that a 2-core machine can take within
+CI's time. Of the benches' runs, the conversion took 109 minutes, the agreement 30 and sleep 22.
+No single run took more than 14 minutes. On this machine the previous revision's conversion
+deck ran 250 ns at tt in 158 s, against 182 to 186 s for this revision's (three at once), so
+the machine accounts for about a third more conversion time than the 451 to 554 s recorded
+before, and the circuit for about a sixth. This is open.
 
 The conversion's maximum step is 12 ps. At tt and ss_cold (-4 dBm, high range) 8, 12 and 16 ps
 all gave code 167 in an earlier revision. detector_mismatch and sh_slew run with an 8 ps step:
 against 5 ps it moves the pair's offset by 6 uV and the slew 1.4 to 1.7% low
 (doc/failures/bench_time.rst, which also records why the sleep bench could not be shortened).
-Review decks that no row uses (atten_switch, atten_ladder, window_5ns) run with
+Review decks that no row uses (atten_switch, atten_ladder, window_5ns, noise_5ns) run with
 `signoff sim signoff/weydet.toml BENCH --corner tt`. The crossings of doc/design_review.rst run
 with `signoff sim crossings/weydet_crossings.toml BENCH --corner NAME`, outside CI.
 
