@@ -155,7 +155,7 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 
 The whole `bash .ci/run` in a clean clone with an empty HOME took 33 minutes of wall time on 8
 cores and 240 CPU-minutes (4.0 CPU-hours, user and system, from the shell's `times`), with the
-machine otherwise idle. That is over the 3.5 CPU-hours that a 2-core machine can take within
+machine otherwise idle, and 234 CPU-minutes when repeated on the final revision. That is over the 3.5 CPU-hours that a 2-core machine can take within
 CI's time. Of the benches' runs, the conversion took 109 minutes, the agreement 30 and sleep 22.
 No single run took more than 14 minutes. On this machine the previous revision's conversion
 deck ran 250 ns at tt in 158 s, against 182 to 186 s for this revision's (three at once), so
