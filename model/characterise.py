@@ -378,15 +378,27 @@ quit
 
 # The same front end with the window open, where the source, R_M and ladder reach the bases,
 # and the bases' differential noise at the carrier, which the detector mixes down
-NOISE_WINDOW_DECK = NOISE_FRONT_DECK.replace("vbl blpad 0 {vdd}", "vbl blpad 0 0").replace(
-    "echo \"front_v $&total\" >> noise.txt", "echo \"window_v $&total\" >> noise.txt").replace(
-    "wrdata front.txt onoise_spectrum", "wrdata window.txt onoise_spectrum").replace(
-    "quit\n.endc", f"""noise v(brf,btn) vref lin 3 {CARRIER_HZ - 1e8:.6g} {CARRIER_HZ + 1e8:.6g}
+def edited(text, *changes):
+    """text with each (old, new) replaced; an old that is not there is an error, so a derived
+    deck can never silently run as its source."""
+    for old, new in changes:
+        if old not in text:
+            raise ValueError(f"deck text not found: {old!r}")
+        text = text.replace(old, new)
+    return text
+
+
+NOISE_WINDOW_DECK = edited(
+    NOISE_FRONT_DECK,
+    ("vbl blpad 0 {vdd}", "vbl blpad 0 0"),
+    ("echo \"front_v $&total\" >> noise.txt", "echo \"window_v $&total\" >> noise.txt"),
+    ("wrdata front.txt onoise_spectrum", "wrdata window.txt onoise_spectrum"),
+    ("quit\n.endc", f"""noise v(brf,btn) vref lin 3 {CARRIER_HZ - 1e8:.6g} {CARRIER_HZ + 1e8:.6g}
 setplot noise3
 let carrier = onoise_spectrum[1]
 echo "carrier_density $&carrier" >> noise.txt
 quit
-.endc""")
+.endc"""))
 
 # The comparator network's input clamps in auto-zero: the kT/C that the end of auto-zero
 # freezes on PIP and PIN, and the share of an S/H step that reaches PIP with the clamps open.

@@ -269,3 +269,9 @@ def test_mismatch_header_of_a_garbled_header_fails(tmp_path):
         characterise.mismatch_header(HeaderCorner(tmp_path, HEADER.replace("hbt_typ", "nokit")), 3)
     with pytest.raises(characterise.SimulationError):
         characterise.mismatch_header(HeaderCorner(tmp_path, HEADER.replace(".option seed=1", ".option")), 3)
+
+
+def test_a_derived_deck_needs_every_text_it_changes():
+    assert characterise.edited("vbl 0 1\nquit", ("vbl 0 1", "vbl 0 0")) == "vbl 0 0\nquit"
+    with pytest.raises(ValueError):
+        characterise.edited("vbl 0 1\nquit", ("vbl 0 1", "vbl 0 0"), ("nokit", "x"))
