@@ -105,7 +105,7 @@ def run_deck(corner, name, body, outputs, header=None):
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=1200)
+                                stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*Error", text, re.M) or "simulation(s) aborted" in text:
         raise SimulationError(f"{name}: ngspice failed, see {log}")

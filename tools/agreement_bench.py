@@ -14,13 +14,14 @@ import conversion_post  # noqa: E402
 from model import analog, characterise  # noqa: E402
 
 # The model's worst point: -4 dBm in the high range, 10 MHz, 5% duty, divide-by-1. The deck's
-# PA_EN is high for 4.9 ns plus its edges and the RF envelope's flat top lasts 3 ns.
+# PA_EN is high for 4.9 ns plus its edges. The RF follows PA_EN by 1 ns and its flat top is
+# 0.9 ns shorter than PA_EN, as in the 50 ns setting, so the RF stays up until after the hold.
 PIN_DBM = -4.0
 HIGH = 1
 RATE_HZ = 10e6
 DUTY = 0.05
 PA_HIGH = "4.9n"
-RF_TOP = "3n"
+RF_TOP = "4n"
 FIRST_RISE_S = 20e-9 + 50e-12       # the deck's first PA_EN pulse, at half its 100 ps edge
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -73,7 +74,8 @@ def model_code(params):
 def main():
     try:
         corner = characterise.Corner()
-        params = analog.Parameters(characterise.characterise(corner, ROOT))
+        # the codes carry no random term, so the noise runs are left out
+        params = analog.Parameters(characterise.characterise(corner, ROOT, noise_runs=False))
         model, lowest, highest = model_code(params)
         transistor, transistor_err = transistor_code(corner, ROOT)
     except (characterise.SimulationError, analog.ModelError, conversion_post.MeasureError,

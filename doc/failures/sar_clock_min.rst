@@ -39,6 +39,10 @@ Attempts
                                                                clocks at the worst
   ======  =================  =================  =============  ===============================
 
+  The control model's output for each window is kept beside this note, with
+  the command that made it on its first line: sar_clock_min_window_500us.txt,
+  sar_clock_min_window_600us.txt and sar_clock_min_window_700us.txt.
+
   A longer window only narrows the ambiguous band (1.25% at 500 us, 1.04%
   at 600 us, 0.89% at 700 us near 160 kHz), and it costs 0.1 ms of first
   reading per 100 us.
