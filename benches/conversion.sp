@@ -70,7 +70,14 @@ CLOADR err 0 5f
 * state that its clear gives is the only start found that converges; a node set does not.
 .ic v(xdut.xcore.xphases.holdq)=0 v(xdut.xcore.xphases.xholdff.net5)=0
 
-.tran 1p 1u 0 12p
+* ngspice cuts trtol from 7 to 1 whenever a deck holds XSPICE devices, here only the control
+* and its bridges, which store no charge. We set it back to 7, so the 16 ps maximum step, 26
+* points a carrier period, sets the step rather than the error estimate.
+.control
+set xtrtol=7
+.endc
+
+.tran 1p 1u 0 16p
 
 .meas tran eoc_ns when v(eoc)={vdd/2} rise=1
 .meas tran i_vdd_avg avg i(vdd) from=120n to=920n

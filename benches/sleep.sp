@@ -55,6 +55,12 @@ xloadr ncr err vdd 0 sg13g2_inv_1
 * sleep the thermal nodes find no operating point unless they start at zero.
 .nodeset v(xdut.xcore.xdet.xqrf.t)=0 v(xdut.xcore.xdet.xqtn.t)=0
 
+* ngspice cuts trtol from 7 to 1 whenever a deck holds XSPICE devices. We set it to 3 only,
+* because 7 moved i_ua by 9 nA at tt.
+.control
+set xtrtol=3
+.endc
+
 .tran 1n 0.5u 0 40p
 
 * Two whole PA_EN periods, well after the CLK50K edge at 100 ns. That edge comes

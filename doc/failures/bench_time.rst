@@ -84,3 +84,97 @@ Fix
 The 8 ps step of sh_slew moved slew_mv_ns by -1.7%, -1.4% and -1.4% at tt,
 ss_cold and ff_hot (326.6, 375.5 and 303.4 mV/ns against 332.2, 380.7 and
 307.7 mV/ns), in 64% of the CPU time. A 10 ps step moved it by -2.5% to -2.7%.
+
+Where the conversion and sleep benches spend their time
+-------------------------------------------------------
+
+Both decks spend nearly all their time evaluating devices. perf on a running
+conversion at tt put 62% of the samples in the PSP model, 17% in libm (pow,
+log, exp, mostly called from it), 17% in ngspice itself and under 0.1% in the
+control's co-simulation. The sleep deck gave the same split. The run time is
+therefore the number of Newton iterations, which is the number of time points
+times about three.
+
+ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE device, and
+both decks hold the control and its bridges. The time points were counted
+with `.options acct` in copies of the decks that `signoff sim` wrote (extracted
+detector pair, the other blocks' schematics, one frozen copy of the tree for
+all of them), run with `ngspice -b`.
+
+========================  =====  ============  ========  ========  ==========
+run                       trtol  maximum step  accepted  rejected  iterations
+========================  =====  ============  ========  ========  ==========
+conversion, tt, 0-170 ns  1      12 ps         16845     1553      56186
+conversion, tt, 0-170 ns  7      12 ps         14351     138       44490
+conversion, tt, 0-170 ns  7      16 ps         10891     197       34464
+sleep, ff_hot, 0.5 us     1      40 ps         58198     19177     233490
+sleep, ff_hot, 0.5 us     3      40 ps         40842     14905     170670
+sleep, ff_hot, 0.5 us     7      40 ps         30603     12046     133167
+sleep, tt, 0.5 us         3      40 ps         39320     14168     162222
+sleep, tt, 0.5 us         7      40 ps         29713     11575     127403
+========================  =====  ============  ========  ========  ==========
+
+Over the first 170 ns at trtol 1 the conversion's step was set by the error
+estimate, at 10.1 ps on average against the 12 ps maximum, which is why a
+larger maximum step saved nothing before. At trtol 7 the step sits at the
+maximum. The held S/H outputs after the first burst (110 ns) moved by 13 to 18
+uV in common and by at most 1 uV between the two sides for either change. The
+sleep deck's step is set by the error estimate at every trtol (8.6 ps on
+average at trtol 1, against its 40 ps maximum).
+
+Sleep bench at trtol 7
+----------------------
+
+What failed
+  With `set xtrtol=7`, sleep gave i_ua of 0.8528 uA at ff_hot and 0.1806 uA
+  at tt (both at 85 C), against 0.8464 and 0.1715 uA, that is +6.5 and
+  +9.1 nA. The limit for keeping a change was 10 nA. It needed 57% of the
+  iterations at ff_hot.
+
+Cause
+  The sleep deck's step is set by the error estimate through the whole run,
+  so the average supply current carries the integration error of the
+  carrier's charge through the junctions. Both 0.1 us halves of the window
+  moved alike (-850.6 and -853.6 nA against -843.7 and -847.6 nA at ff_hot),
+  so it is not a change in settling.
+
+Fix
+  The sleep deck sets trtol to 3. i_ua moved by +1.3 nA at ff_hot and
+  +2.2 nA at tt (0.8477 and 0.1737 uA), in 73% of the iterations at ff_hot.
+
+The conversion deck now sets trtol back to 7 and runs with a 16 ps maximum
+step, and the sleep deck sets trtol to 3. The CPU times below are user time
+on a machine shared with other runs, so they scatter by about a fifth (the
+same sleep deck took 435 s under `signoff sim` and 529 s under `ngspice -b`).
+Conversions ran at -4 dBm in the high range, all with the extracted detector
+pair and the other blocks' schematics. The first four rows come from one
+frozen copy of the tree, the next three from a later copy with the reworked
+S/H, comparator, phases and attenuator, and the last from a copy with the
+comparator's late auto-zero phase wired in. Before and after ran side by side
+on each later copy.
+
+===================  ===================  ===================  ==========
+run                  before               after                CPU saved
+===================  ===================  ===================  ==========
+conversion, tt       593 s, code 163,     466 s, code 163,     21%
+                     1.1391 mW            1.1399 mW
+conversion, ss_cold  733 s, code 165,     466 s, code 165,     36%
+                     0.9990 mW            0.9998 mW
+sleep, ff_hot        529 s, 0.8464 uA     388 s, 0.8477 uA     27%
+sleep, tt            484 s, 0.1715 uA     431 s, 0.1737 uA     11%
+conversion, tt       749 s, code 159,     449 s, code 159,     40%
+                     1.3474 mW            1.3482 mW
+sleep, ff_hot        552 s, 2.8714 uA     428 s, 2.8711 uA     22%
+agreement, tt        800 s, code 163      512 s, code 163      36%
+conversion, tt       653 s, code 163,     391 s, code 163,     40%
+                     1.3253 mW            1.3261 mW
+===================  ===================  ===================  ==========
+
+The conversions, the agreement and the sleep row at 2.87 uA ran under `signoff
+sim`, the other sleep runs under `ngspice -b` on the deck that `signoff sim`
+wrote, except the tt baseline (`signoff sim`). In the agreement bench the 5 ns
+conversion itself took 727 s before and 423 s after (ngspice's analysis time).
+Setting trtol to 7 alone, with the 12 ps step, gave the same codes in 544 s
+(tt, 1.1394 mW) and 549 s (ss_cold, 0.9993 mW). The reference power is
+averaged over the time points, so p_ref_avg moves by up to 1% with the step
+(83.6 against 84.4 uW at ss_cold), which is 0.8 uW of p_mw.
