@@ -35,10 +35,10 @@ CTN OUTTN 0 0.5p
 * comparator
 XSHRF OUTRF SHRF HOLD HOLDB VBP VDD VSS sh
 XSHTN OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
-XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
+XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB AZLATE AZLATEB VCMC VDD VSS cmpnet
 XPREAMP PIP PIN POP PON VBP VDD VSS preamp
 XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
-XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB AZLATE AZLATEB STROBE VBP VDD VSS phases
 
 * loads: base blanking switches, the control's inputs, wires of the core
 CBLANK BLANK 0 30f

@@ -31,12 +31,16 @@ VAZ AZSOURCE 0 pwl(0 {vdd} 90n {vdd} 90.1n 0)
 RAZ AZSOURCE AZIN 50
 XAZ AZ AZIN VDD VSS sg13g2_buf_1
 XAZB AZB AZ VDD VSS sg13g2_inv_1
+VAZLATE AZLATESOURCE 0 pwl(0 {vdd} 92n {vdd} 92.1n 0)
+RAZLATE AZLATESOURCE AZLATEIN 50
+XAZLATE AZLATE AZLATEIN VDD VSS sg13g2_buf_1
+XAZLATEB AZLATEB AZLATE VDD VSS sg13g2_inv_1
 VSTROBE STROBE 0 0
 
 * sample-and-holds and their comparator load
 XSHRF OUTRF SHRF HOLD HOLDB VBP VDD VSS sh
 XSHTN OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
-XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
+XCMPNET SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB AZLATE AZLATEB VCMC VDD VSS cmpnet
 XPREAMP PIP PIN POP PON VBP VDD VSS preamp
 XLATCH LIP LIN STROBE EN CMP READY VDD VSS latch
 

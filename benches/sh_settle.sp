@@ -2,6 +2,8 @@
 .param freq=2.4e9
 .param tshort=20n
 .param tlong=40n
+* carrier phase of the RF against the tone, in degrees
+.param rfphase=90
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -55,8 +57,13 @@ vaz azpad 0 pwl(0 {vdd} {tshort+2.35n} {vdd} {tshort+2.45n} 0 {tshort+13n} 0 {ts
 rvaz azpad azin 50
 xbufaz az azin vdd 0 sg13g2_buf_1
 xbufazb azb az vdd 0 sg13g2_inv_1
+vazlate azlatepad 0 pwl(0 {vdd} {tshort+4.35n} {vdd} {tshort+4.45n} 0 {tshort+13n} 0 {tshort+13.1n} {vdd}
++ {tlong+4.35n} {vdd} {tlong+4.45n} 0)
+rvazlate azlatepad azlatein 50
+xbufazlate azlate azlatein vdd 0 sg13g2_buf_1
+xbufazlateb azlateb azlate vdd 0 sg13g2_inv_1
 
-* host reference behind 10 ohm, board coupler behind 25 ohm, 90 degrees apart
+* host reference behind 10 ohm, board coupler behind 25 ohm, rfphase apart
 * Both EMFs are set in the control section from an AC run, so that each base
 * sees the same amplitude at every corner. The tone starts from a zero
 * crossing, because a tone that starts at its peak kicks REFC and VCM and
@@ -66,7 +73,7 @@ vrfamp rfamp 0 0
 bref refemf 0 v = v(refamp)*sin(2*pi*{freq}*time)
 vrefac refsource refemf dc 0 ac 0
 rhost refsource refin 10
-brf rfemf 0 v = v(rfamp)*v(rfenvelope)*cos(2*pi*{freq}*time)
+brf rfemf 0 v = v(rfamp)*v(rfenvelope)*sin(2*pi*{freq}*time+{rfphase}*pi/180)
 vrfac rfsource rfemf dc 0 ac 0
 rrf rfsource rfin 25
 
@@ -80,7 +87,7 @@ xdet brf btn vbn outrf outtn vdd 0 detpair
 * sample-and-holds and the comparator behind them
 xshrf outrf shrf hold holdb vbp vdd 0 sh
 xshtn outtn shtn hold holdb vbp vdd 0 sh
-xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+xcmpnet shrf shtn pip pin pop pon lip lin az azb azlate azlateb vcmc vdd 0 cmpnet
 xpreamp pip pin pop pon vbp vdd 0 preamp
 
 * wire estimates of the core
@@ -95,6 +102,8 @@ cw_hold hold 0 20f
 cw_holdb holdb 0 20f
 cw_az az 0 20f
 cw_azb azb 0 20f
+cw_azlate azlate 0 10f
+cw_azlateb azlateb 0 10f
 
 .control
 * base amplitude per volt of EMF at the carrier, clamps open
@@ -163,6 +172,7 @@ end
 let settle_rf = heldincrf[0]/heldincrf[1]
 let settle_tn = heldinctn[0]/heldinctn[1]
 let settle_min = min(settle_rf, settle_tn)
+let settle_diff = settle_rf - settle_tn
 let detector_rf = detrf[0]/detrf[1]
 let detector_tn = dettn[0]/dettn[1]
 let track_rf = settle_rf/detector_rf
@@ -175,6 +185,7 @@ let long_tn_mv = 1000*heldinctn[1]
 echo "settle_min = $&settle_min"
 echo "settle_rf = $&settle_rf"
 echo "settle_tn = $&settle_tn"
+echo "settle_diff = $&settle_diff"
 echo "track_min = $&track_min"
 echo "track_rf = $&track_rf"
 echo "track_tn = $&track_tn"

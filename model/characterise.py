@@ -265,7 +265,8 @@ def detector_deck(emf_rf, emf_ref):
         "xho hold hoin vdd 0 sg13g2_buf_4\nxhb holdb hold vdd 0 sg13g2_inv_4",
         "cw_blank blank 0 20f\ncw_hold hold 0 20f\ncw_holdb holdb 0 20f",
         "xaz az blank vdd 0 sg13g2_buf_2\nxazb azb az vdd 0 sg13g2_inv_2",
-        "xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet",
+        "xazlate azlate blank vdd 0 sg13g2_buf_1\nxazlateb azlateb azlate vdd 0 sg13g2_inv_1",
+        "xcmpnet shrf shtn pip pin pop pon lip lin az azb azlate azlateb vcmc vdd 0 cmpnet",
         "xpreamp pip pin pop pon vbp vdd 0 preamp",
         f"vrfenv rfenv 0 pwl({envelope_pwl(rf)})",
         f"vrefenv refenv 0 pwl({envelope_pwl(ref)})",
@@ -302,7 +303,7 @@ rpa pasrc pa_en 50
 vmark marksrc 0 {vdd}
 rmark marksrc markin 50
 xmark cmp_en markin vdd 0 sg13g2_buf_1
-xphases pa_en cmp_en en ready win blank hold holdb az azb strobe vbp vdd 0 phases
+xphases pa_en cmp_en en ready win blank hold holdb az azb azlate azlateb strobe vbp vdd 0 phases
 vlp lpsrc 0 0.352
 vln lnsrc 0 0.35
 rlp lpsrc lip 1k
@@ -313,6 +314,8 @@ cw_hold hold 0 20f
 cw_holdb holdb 0 20f
 cw_az az 0 20f
 cw_azb azb 0 20f
+cw_azlate azlate 0 10f
+cw_azlateb azlateb 0 10f
 cw_strobe strobe 0 10f
 .nodeset v(pa_en)=0 v(hold)=0 v(ready)=0
 .control
@@ -413,7 +416,11 @@ vaz azpad 0 {vdd}
 raz azpad azin 50
 xaz az azin vdd 0 sg13g2_buf_2
 xazb azb az vdd 0 sg13g2_inv_2
-xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+vazlate azlatepad 0 {vdd}
+razlate azlatepad azlatein 50
+xazlate azlate azlatein vdd 0 sg13g2_buf_1
+xazlateb azlateb azlate vdd 0 sg13g2_inv_1
+xcmpnet shrf shtn pip pin pop pon lip lin az azb azlate azlateb vcmc vdd 0 cmpnet
 xpreamp pip pin pop pon vbp vdd 0 preamp
 .control
 set noaskquit
@@ -422,6 +429,7 @@ setplot noise2
 let total = onoise_total
 echo "clamp_v $&total" >> noise.txt
 alter vaz dc = 0
+alter vazlate dc = 0
 ac lin 1 1e7 1e7
 let share = mag(v(pip))
 echo "clamp_share $&share" >> noise.txt

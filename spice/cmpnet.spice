@@ -1,5 +1,5 @@
 * Comparator network: input and offset storage capacitors, auto-zero switches
-.subckt cmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
+.subckt cmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB AZLATE AZLATEB VCMC VDD VSS
 
 * input capacitors
 XINRF SHRF PIP cap_cmim w=18.2u l=18.2u $ 0.5 pF: small load on the follower, a few times the preamp input
@@ -11,18 +11,13 @@ XCLAMPIN PIN AZ VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd
 XDUMMYIP PIP AZB PIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPIP
 XDUMMYIN PIN AZB PIN VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPIN
 
-* late auto-zero for the output side
-* The output clamps must open after the input clamps, so the offset capacitors
-* still take up the input clamps' injection while the preamp passes it on.
-XLATE1 AZMID AZ VDD VSS sg13g2_dlygate4sd1_1
-XLATE2 AZLATE AZMID VDD VSS sg13g2_buf_1
-XLATEB AZLATEB AZLATE VDD VSS sg13g2_inv_1
-
 * offset storage capacitors
-XOSP POP LIP cap_cmim w=12.8u l=12.8u $ 0.25 pF: 10x the latch input, kT/C 130 uV before the preamp gain
-XOSN PON LIN cap_cmim w=12.8u l=12.8u $ matches XOSP
+XOSP POP LIP cap_cmim w=7u l=7u $ 74 fF: sets the preamp's output pole, kT/C 240 uV before the preamp gain
+XOSN PON LIN cap_cmim w=7u l=7u $ matches XOSP
 
 * output clamps to VCMC
+* AZLATE comes from the phases block and falls with the window ramp's end, one
+* gate ahead of WIN, about 2 ns after AZ releases the input clamps.
 XCLAMPLP LIP AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same switch as the input side
 XCLAMPLN LIN AZLATE VCMC VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XCLAMPLP
 XDUMMYLP LIP AZLATEB LIP VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ half of XCLAMPLP

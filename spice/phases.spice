@@ -1,5 +1,5 @@
 * Phase generator: window, hold, strobe and auto-zero from PA_EN
-.subckt phases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
+.subckt phases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB AZLATE AZLATEB STROBE VBP VDD VSS
 
 * input
 XPA PA PA_EN VDD VSS sg13g2_buf_2
@@ -9,8 +9,7 @@ XPA PA PA_EN VDD VSS sg13g2_buf_2
 * reference, whose low Vds gives the ramp 46 to 53 uA rather than 40 uA, least
 * at ss and -40 C. The sense stage's weak NMOS puts its threshold near
 * VDD - |Vtp|, which is lowest there too, so the ramp ends earlier where the
-* current and the gates are slow. Auto-zero ends one buffer delay before the
-* window opens.
+* current and the gates are slow.
 XRAMPSRC RAMP VBP VDD VDD sg13_lv_pmos w=32u l=2u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.7u $ 8 bias units, sunk by XRAMPCLR between pulses
 XRAMPCLR RAMP PAB VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ holds the ramp within 25 mV of VSS against 53 uA
 XRAMPCAP RAMP VSS cap_cmim w=7.6u l=7.6u $ 88 fF, sets t_W near 2.1 ns at ff, 85 C, 1.14 V and bcs passives
@@ -59,10 +58,21 @@ XSTROBE STROBE HOLD SDELAYED VDD VSS sg13g2_and2_2
 XWIN WIN WOPEN CMP_EN HOLDB VDD VSS sg13g2_and3_2
 XBLANK BLANK WIN VDD VSS sg13g2_inv_2
 
-* auto-zero: from the end of the hold until the window delay of the next marked pulse
-* At the hold edge AZEND falls 20 to 40 ps after HOLD rises, and AZ still
-* moves by about 10 mV, coupled from HOLD.
-XAZ AZ AZEND CMP_EN HOLD VDD VSS sg13g2_a21oi_2
+* auto-zero: from the end of the hold until the next marked pulse rises
+* AZ ends at the rising edge of PA_EN, so the comparator network has the whole
+* window delay to store the input clamps' release on its offset capacitors.
+* At the hold edge AZEND keeps AZSTART high until HOLD has risen, and AZ
+* still moves by 14 to 19 mV, coupled from HOLD.
+XAZSTART AZSTART PA AZEND VDD VSS sg13g2_or2_1
+XAZ AZ AZSTART CMP_EN HOLD VDD VSS sg13g2_a21oi_2
 XAZB AZB AZ VDD VSS sg13g2_inv_2
+
+* late auto-zero for the comparator's output clamps
+* AZLATE falls as AZEND rises, one buffer and the window gate ahead of WIN, so
+* the offset capacitors get nearly the whole window delay after AZ to store the
+* input clamps' release. An RC delay after AZ spread 1.7 times over the corners
+* against the ramp's 1.2, so the delay is taken from the ramp.
+XAZLATE AZLATE AZEND CMP_EN HOLD VDD VSS sg13g2_a21oi_1
+XAZLATEB AZLATEB AZLATE VDD VSS sg13g2_inv_1
 
 .ends phases

@@ -21,12 +21,12 @@ xsh_rf OUTRF SHRF HOLD HOLDB VBP VDD VSS sh
 xsh_tn OUTTN SHTN HOLD HOLDB VBP VDD VSS sh
 
 * comparator
-xcmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS cmpnet
+xcmpnet SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB AZLATE AZLATEB VCMC VDD VSS cmpnet
 xpreamp PIP PIN POP PON VBP VDD VSS preamp
 xlatch LIP LIN STROBE EN CMP READY VDD VSS latch
 
 * phases
-xphases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+xphases PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB AZLATE AZLATEB STROBE VBP VDD VSS phases
 
 * wire estimates between blocks
 cw_brf BRF VSS 2f
@@ -40,6 +40,8 @@ cw_hold HOLD VSS 20f
 cw_holdb HOLDB VSS 20f
 cw_az AZ VSS 20f
 cw_azb AZB VSS 20f
+cw_azlate AZLATE VSS 10f
+cw_azlateb AZLATEB VSS 10f
 cw_strobe STROBE VSS 10f
 cw_vbn VBN VSS 30f
 cw_vbp VBP VSS 30f

@@ -48,6 +48,10 @@ vaz azpad 0 pulse({vdd} 0 22.2n 100p 100p 15.2n 30n)
 rvaz azpad azin 50
 xbufaz az azin vdd 0 sg13g2_buf_2
 xbufazb azb az vdd 0 sg13g2_inv_2
+vazlate azlatepad 0 pulse({vdd} 0 24.2n 100p 100p 13.2n 30n)
+rvazlate azlatepad azlatein 50
+xbufazlate azlate azlatein vdd 0 sg13g2_buf_1
+xbufazlateb azlateb azlate vdd 0 sg13g2_inv_1
 
 * host reference behind 10 ohm, board coupler behind 25 ohm, each with its thermal noise
 bref refemf 0 v = {emfref}*cos(2*pi*{freq}*time)
@@ -77,7 +81,7 @@ xshrf shinrf shrf hold holdb vbp vdd 0 sh
 xshtn shintn shtn hold holdb vbp vdd 0 sh
 cwshrf shrf 0 10f $ wire estimate, as in the core
 cwshtn shtn 0 10f $ wire estimate, as in the core
-xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+xcmpnet shrf shtn pip pin pop pon lip lin az azb azlate azlateb vcmc vdd 0 cmpnet
 xpreamp pip pin pop pon vbp vdd 0 preamp
 
 .control

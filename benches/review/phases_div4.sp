@@ -22,7 +22,7 @@ RMARK MARKSOURCE MARKIN 50
 XMARK CMP_EN MARKIN VDD VSS sg13g2_buf_1
 
 * device under test
-XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS phases
+XPHASES PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB AZLATE AZLATEB STROBE VBP VDD VSS phases
 
 * latch as the READY source, inputs 2 mV apart from 1 kohm
 VLP LPSOURCE 0 0.352
@@ -84,7 +84,7 @@ let ready_delay = ready_s * 1e9
 let ready_high = ready_high_s * 1e9
 let hold_end = hold_end_s * 1e9
 let az_on = az_on_s * 1e9
-* AZ ahead of the next window if the next pulse were marked too (50% duty)
+* auto-zero time before the next pulse, were it marked too (50% duty)
 let az_before_window = (50n - az_on_s + az_end_s) * 1e9
 echo "t_w_ns = $&t_w"
 echo "az_end_ns = $&az_end"

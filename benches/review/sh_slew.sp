@@ -45,6 +45,10 @@ vaz azpad 0 pwl(0 {vdd} 102.4n {vdd} 102.5n 0 145n 0 145.1n {vdd} 202.4n {vdd} 2
 rvaz azpad azin 50
 xbufaz az azin vdd 0 sg13g2_buf_1
 xbufazb azb az vdd 0 sg13g2_inv_1
+vazlate azlatepad 0 pwl(0 {vdd} 104.4n {vdd} 104.5n 0 145n 0 145.1n {vdd} 204.4n {vdd} 204.5n 0)
+rvazlate azlatepad azlatein 50
+xbufazlate azlate azlatein vdd 0 sg13g2_buf_1
+xbufazlateb azlateb azlate vdd 0 sg13g2_inv_1
 
 * strobe held low
 vstrobe strobepad 0 0
@@ -68,7 +72,7 @@ xdet brf btn vbn outrf outtn vdd 0 detpair
 * sample-and-holds and their comparator load
 xshrf outrf shrf hold holdb vbp vdd 0 sh
 xshtn outtn shtn hold holdb vbp vdd 0 sh
-xcmpnet shrf shtn pip pin pop pon lip lin az azb vcmc vdd 0 cmpnet
+xcmpnet shrf shtn pip pin pop pon lip lin az azb azlate azlateb vcmc vdd 0 cmpnet
 xpreamp pip pin pop pon vbp vdd 0 preamp
 xlatch lip lin strobe en cmp ready vdd 0 latch
 
