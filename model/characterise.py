@@ -440,8 +440,8 @@ quit
 NOISE_PREAMP_DECK = BIAS + """vin inp vcmc dc 0 ac 1
 rinn vcmc inn 1
 xpreamp inp inn pop pon vbp vdd 0 preamp
-cload pop 0 0.25p
-cloadn pon 0 0.25p
+cload pop 0 74f
+cloadn pon 0 74f
 .control
 set noaskquit
 ac lin 1 1e7 1e7
