@@ -39,10 +39,10 @@ detpair    BRF BTN VBN OUTRF OUTTN VDD VSS
 rangenet   IN BASE HI BLANK REF VSS
 atten      REFIN RFIN B0 B1 B2 B3 B4 B5 B6 B7 B8 VCM TONE RFM VDD VSS
 sh         IN OUT HOLD HOLDB VBP VDD VSS
-cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB VCMC VDD VSS
+cmpnet     SHRF SHTN PIP PIN POP PON LIP LIN AZ AZB AZLATE AZLATEB VCMC VDD VSS
 preamp     INP INN OUTP OUTN VBP VDD VSS
 latch      INP INN STROBE EN CMP READY VDD VSS
-phases     PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB STROBE VBP VDD VSS
+phases     PA_EN CMP_EN EN READY WIN BLANK HOLD HOLDB AZ AZB AZLATE AZLATEB STROBE VBP VDD VSS
 =========  =================================================================
 
 Signal conventions
@@ -53,7 +53,11 @@ Signal conventions
   is outside the detection window. Both sides clamp to VCM, the DC level of the
   ladder output and of the AC-coupled RF path.
 * HOLD is high while the sample-and-holds hold. HOLDB is its complement.
-* AZ is high during auto-zero. AZB is its complement.
+* AZ is high during auto-zero of the comparator's input clamps. It falls at the
+  rising edge of a marked PA_EN pulse. AZLATE holds the output clamps closed
+  until the window ramp ends, one gate ahead of WIN, so the offset capacitors
+  store the preamp's answer to the input clamps' release. AZB and AZLATEB are
+  the complements.
 * The ladder legs are static during a comparison. The tone is gated by the window
   clamp of its range net, so BLANK must rise only after HOLD has risen (the
   detectors must still see both bursts when the S/H open).
