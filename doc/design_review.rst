@@ -2,7 +2,7 @@ Design review record
 ====================
 
 This record keeps the findings of the review of the plan, of the second
-review of the plan and of the review of the first landed circuit, how each
+review of the plan and of the reviews of the landed circuit, how each
 was fixed, and the run or test that covers it. A result says which run made
 it and whether it comes from the schematic, the model or an extracted
 layout. "Not yet run" means exactly that. "CI run" is `signoff run` of the
@@ -262,6 +262,44 @@ Cases of the review of the model, the control and the drawn pair
      - hides a start-up fault
      - EN and an idle clear (PA_EN low for 26 to 40 ns) clear the flip-flop (doc/failures/hold_flop_reset.rst). phases_div4, comparator_offset and the model's phases deck run without `.ic`. At ss_cold the whole circuit's operating point is still not found without it (Newton, gmin and source stepping fail; a node set does not help), so the conversion deck keeps the `.ic` as a start only: the state it sets is the one that the clear gives
      - phases_div4 at every corner and crossing, comparator_offset at tt, the conversion at tt without `.ic` (code 163, signoff sim); the conversion at every corner with it (CI run, codes 163 to 165 and 323 to 327 at -4 dBm). Partly open
+
+Cases of the fourth review: the detection error at 5 ns bursts
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R4-1
+     - The agreement bench ended the RF's flat top 1 ns before PA_EN fell, so the hold came on a falling RF and the transistors read 2 to 5 codes low
+     - hides the transistors' own error at 5 ns bursts
+     - The RF's flat top is 4 ns against PA_EN's 4.9 ns, 0.9 ns shorter as in the 50 ns setting, so the RF stays up until after the hold. The bench prints the transistors' own error, and the own row review_burst_error holds it within 0.3 dB. The bench leaves out the model's noise runs, which no code uses
+     - agreement bench, CI run: transistors +0.52 dB (tt, code 171 for 161.4), +0.42 dB (ss_cold, 169) and +0.32 dB (ff_hot, 167), so review_burst_error is open, pending. The model's codes are 161, 169 and 159, so model_agreement reads -10, 0 and -8 LSB, open, pending
+   * - R4-2
+     - With 5 ns bursts the transistors read +0.32 to +0.52 dB, because the S/H holds only 0.36 to 0.57 of its increment after a 2.5 ns window and the RF and tone paths settle apart
+     - the largest systematic term of model_error
+     - Not landed. The RF and tone paths differ because the 48u blanking clamps put their channel charge on the driven nodes at release, and the RF side sheds it into 5.1 pF against the tone side's 41 pF (doc/failures/settle_match.rst). A 16u dummy on a BLANKB port mends sh_settle's difference but made the whole IP read +0.92 dB at 5 ns bursts at tt and cost 10% of the base gain. Six S/H designs were tried (doc/failures/sh_settle.rst). The best, a PMOS follower driving an NMOS follower back to the detector level, a 4u NMOS switch into 0.25 pF and a PMOS output follower, settles to 0.81 to 0.84 and meets comparator_offset, droop, slew, wake and sleep, and reads -0.06, +0.47 and +0.32 dB at 5 ns bursts (tt, ss_cold, ff_hot). It is not landed, because the model's settling fit then misses model_systematic at ff_hot (-1.01 dB), so the model must first be characterised on it
+     - sh_settle, CI run: review_sh_settle 0.488, 0.358 and 0.570 (tt, ss_cold, ff_hot), review_settle_match -0.043, -0.027 and -0.052. Open, pending
+   * - R4-3
+     - The comparator's output clamps opened 0.20 to 0.28 ns after its input clamps, against a preamp output pole of about 2.8 ns, so the input clamps' injection and kT/C reached the latch at full gain
+     - a comparator residual that the auto-zero does not remove
+     - AZ now ends at the rising edge of PA_EN, and the phases block makes AZLATE from the window ramp, one buffer delay before WIN, so the delay follows t_W. The offset capacitors are 74 fF and the preamp's stages take 330 uA on lower loads (doc/failures/comparator_storage.rst)
+     - comparator_storage, CI run: review_storage_delay 3.06 (tt), 3.14 (ss_cold) and 3.30 (ff_hot), met, review_storage_window 0.079, 0.116 and 0.057 ns, met; comparator_offset -0.225 to +0.325 mV over 30 samples at tt, met; review_comparator_residual -0.46 to +0.43 mV at 3 sigma, open, pending. The preamp's gain from the S/H outputs is 29.7 at tt, against 37.4 for the previous preamp in the same bench, so the latch's own offset weighs more, and the common step moves the stored output offset (doc/failures/comparator_storage.rst)
+   * - R4-4
+     - model/characterise.py ran each deck under a 1200 s wall-clock limit, which timed out on a busy machine
+     - a run that fails for no design fault
+     - The limit is gone. signoff's `minutes` bounds each bench
+     - model, model_sys and agreement in the CI run
+   * - R4-5
+     - The noise of one comparison has no simulation behind it
+     - model_error rests on an estimate
+     - Not taken up here. The noise review bench still does not finish
+     - Open
 
 Crossings
 ---------

@@ -398,3 +398,11 @@ Fix
   residual of 0.030 to 0.041 against 0.004 to 0.007, so the model must be
   characterised again on this S/H before it can land. spice/sh.spice stays
   as it was.
+
+  On the same copy the agreement bench (`signoff sim signoff/weydet.toml
+  agreement --corner tt,ss_cold,ff_hot`, 5 ns bursts, RF kept up until the
+  hold) converted to codes 160, 170 and 167, that is -0.06, +0.47 and
+  +0.32 dB for review_burst_error, and a conversion at ss_cold, -4 dBm,
+  low range, read code 331 (+0.22 dB, 1.18 mW). The faster S/H takes the
+  error at tt within the row, but not at ss_cold and ff_hot, where the
+  detectors' own start after release still differs between the sides.

@@ -24,8 +24,9 @@ P = 20 log10((CODE + 0.5) / 512 x V_FS / 160 mV) dBm, with V_FS = 160 mV in the 
 
 ## Results
 
-Every figure below comes from the CI run of this revision (`signoff run signoff/weydet.toml`
-and `signoff run signoff/detpair.toml`, from their spec/table.md). Transistor rows run
+Every figure below comes from the CI run of revision f5c9a3c (`signoff run signoff/weydet.toml`
+and `signoff run signoff/detpair.toml`, from their spec/table.md), whose circuits, benches and
+configuration this revision keeps. Transistor rows run
 schematic transistors with the detector pair extracted from its drawn layout; the conversion
 rows run the whole circuit, every analog block as transistors and the control in d_cosim.
 Model rows come from the behavioural model, whose parameters the model and agreement benches
@@ -34,18 +35,18 @@ figures with the IP's ports, timing and curves.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| conversion_corners | within 0.8 dB | +0.01 to +0.21 dB (codes 323 to 327 for 322.6, and 163 to 165 for 161.4) | tt, ss_cold, ff_hot; -4 dBm, both ranges | transistors | met |
-| conversion_low_tt | within 0.8 dB | -0.01 dB (0 dBm, code 511) and +0.09 dB (-10 dBm, code 163 for 161.4) | tt, low range | transistors | met |
+| conversion_corners | within 0.8 dB | +0.01 to +0.21 dB | tt, ss_cold, ff_hot; -4 dBm, both ranges | transistors | met |
+| conversion_low_tt | within 0.8 dB | -0.01 dB (0 dBm) and +0.09 dB (-10 dBm) | tt, low range | transistors | met |
 | conversion_high_tt | within 0.8 dB | +0.01 dB (code 511 for 510.3) | tt, +6 dBm, high range | transistors | met |
-| power | at most 1.6 mW | 1.17 mW | tt, +6 dBm, high range | transistors | met |
+| power | at most 1.6 mW | 1.36 mW | tt, +6 dBm, high range | transistors | met |
 | detector_mismatch | 3-sigma within 1.5 mV | -0.08 to +0.27 mV | tt, 50 samples | transistors, drawn pair | met |
-| comparator_offset | within 0.5 mV, every sample | -0.275 to +0.225 mV | tt, 30 samples | schematic | met |
+| comparator_offset | within 0.5 mV, every sample | -0.225 to +0.325 mV | tt, 30 samples | schematic | met |
 | wake | at most 2 us | 1.16 to 1.60 us | ss_cold worst | transistors | met |
-| droop | within 1 mV | 0.03 to 0.35 mV | ff_hot worst, 85 C | transistors | met |
+| droop | within 1 mV | 0.05 to 0.37 mV | ff_hot worst, 85 C | transistors | met |
 | base_headroom | at most 0.15 V | -0.011 to +0.028 V | 1.14 V, -40 C | transistors | met |
 | base_swing | at most 160 mV | 125 to 128 mV | 1.14 V, -40 C | transistors | met |
-| model_error | within 0.8 dB | -0.83 dB (tt), +1.14 dB (ss_cold), -1.13 dB (ff_hot) | bottom of a range, 10 MHz and 5% duty | model | missed, pending |
-| model_agreement | within 3 LSB | -7 LSB (tt, 162 against 169), +3 (ss_cold, 167 against 164), -6 (ff_hot, 159 against 165) | -4 dBm, high range, 5 ns bursts | model and transistors | missed, pending |
+| model_error | within 0.8 dB | -1.05 dB (tt), +1.30 dB (ss_cold), -1.36 dB (ff_hot) | bottom of a range, 10 MHz and 5% duty | model | missed, pending |
+| model_agreement | within 3 LSB | -10 LSB (tt, 161 against 171), 0 (ss_cold, 169 against 169), -8 (ff_hot, 159 against 167) | -4 dBm, high range, 5 ns bursts, RF kept up until the hold | model and transistors | missed, pending |
 | control_sar_clock_min | at least 40 kHz | 39.50 kHz | just above 158 kHz | control model | missed, pending (out of reach; see below) |
 | control_sar_clock_max | at most 160 kHz | 160.0 kHz | every boundary | control model | met |
 | control_eoc_clocks | exactly 10 | 10 | | control model | met |
@@ -59,29 +60,44 @@ figures with the IP's ports, timing and curves.
 | pair_mismatch (detpair.toml) | 3-sigma within 1.5 mV | -0.45 to +0.24 mV | tt, 50 samples, the drawn pair alone | extracted | met |
 | drc, lvs (detpair.toml) | no error, a match | no error, a match | the drawn pair | layout | met |
 | model_systematic (own) | within 0.8 dB | -0.57 to +0.55 dB | ff_hot and ss_cold | model, no random terms (model_sys bench) | met |
-| review_follower_slew (own) | at least 150 mV/ns | 297 to 422 mV/ns | ff_hot worst | transistors | met |
-| review_window_delay (own) | 2.0 to 3.0 ns | 2.22 to 2.70 ns | ss_cold worst | transistors | met |
-| review_window_delay_mismatch (own) | 2.0 to 3.0 ns, every sample | 2.672 to 2.741 ns | ss_cold, 6 samples | transistors | met |
+| review_follower_slew (own) | at least 150 mV/ns | 296 to 421 mV/ns | ff_hot worst | transistors | met |
+| review_window_delay (own) | 2.0 to 3.0 ns | 2.23 to 2.70 ns | ss_cold worst | transistors | met |
+| review_window_delay_mismatch (own) | 2.0 to 3.0 ns, every sample | 2.676 to 2.746 ns | ss_cold, 6 samples | transistors | met |
 | review_unmarked_* (own) | WIN, HOLD, STROBE at most 0.1 V, AZ at least 1 V | at most 2.3 mV, AZ at least 1.12 V | every corner | transistors | met |
 | review_sh_settle (own) | at least 0.9 | 0.36 (ss_cold) to 0.57 (ff_hot) | 80 mV bursts, 2.5 ns window | transistors | missed, pending |
 | review_base_gain (own) | at least 0.9 | 0.763 to 0.779 | low range | transistors, AC | missed, pending |
 | review_base_range (own) | 0.485 to 0.515 | 0.501 to 0.505 | high over low | transistors, AC | met |
 | review_base_match (own) | within 1% | -2.2 to +2.2% | codes 161 to 511, both ranges | transistors, AC | missed, pending |
 | review_reference_loading (own) | within 1% | 4.2 to 4.7% (1.7% with one leg on) | worst code | transistors, AC | missed, pending |
+| review_burst_error (own) | within 0.3 dB | +0.52 dB (tt), +0.42 dB (ss_cold), +0.32 dB (ff_hot) | -4 dBm, high range, 5 ns bursts, RF kept up until the hold | transistors (agreement bench) | missed, pending |
+| review_settle_match (own) | within 0.02 | -0.043 (tt), -0.027 (ss_cold), -0.052 (ff_hot) | RF side's share minus the tone side's, sh_settle | transistors | missed, pending |
+| review_comparator_residual (own) | 3-sigma within 0.25 mV | -0.46 to +0.43 mV | tt, 30 samples | schematic | missed, pending |
+| review_storage_delay (own) | at least 3 | 3.06 (tt) to 3.30 (ff_hot) | output clamps' delay over the preamp's 63% step time | schematic | met |
+| review_storage_window (own) | at least 0 ns | 0.057 (ff_hot) to 0.116 ns (ss_cold) | WIN's rise after AZLATE's fall | schematic | met |
 
-Seven rows stay open in `signoff/pending` with their best figures and recorded attempts.
-model_error misses at 10 MHz and 5% duty, where the 3 ns window gives a slope of only 0.28 to
-0.37 at the S/H output, so the comparator's 0.5 mV and the noise (an estimate from .noise,
-0.7 to 1.1 mV at 3 sigma at the S/H outputs) are 4 to 7% of a 40 mV base
-(doc/failures/model_error.rst, with the error budget of each attempt). The S/H that would
-lift that slope (review_sh_settle) was tried three ways and none kept droop and the follower's
-slew as well (doc/failures/sh_settle.rst). model_agreement misses at its new point, 5 ns bursts,
-because the model's short-window settling is fitted at one amplitude in the low range. The
-base gain, the tone against the RF and the reference node's loading conflict in a passive R-2R
-with the host's 10 ohm (doc/failures/base_signal.rst). control_sar_clock_min is out of reach
-as the design review foresaw (doc/failures/sar_clock_min.rst). Its locked row holds the three
-records as text, and signoff reads each entry as a file path, so that row shows as an error in
-the report until the lock names record files.
+Eleven rows stay open in `signoff/pending` with their best figures and recorded attempts.
+The largest open item is the front end at 5 ns bursts. With the RF kept up until the hold,
+the transistors read +0.52 dB at tt, +0.42 dB at ss_cold and +0.32 dB at ff_hot at -4 dBm in the high range (review_burst_error, within
+0.3 dB). The S/H holds only 0.36 to 0.57 of its increment after a 2.5 ns window, so the held
+value weights the detectors' first nanosecond after release, where the RF and tone start
+apart. The two paths differ because the blanking clamps put their channel charge on the
+driven nodes at release and the RF side sheds it into a much smaller capacitance than the
+tone side (doc/failures/settle_match.rst). Six S/H designs were tried
+(doc/failures/sh_settle.rst). The best settles to 0.81 to 0.84 and keeps every transistor
+row, but it is not landed yet, because the behavioural model's settling fit then misses
+model_systematic. model_error and model_agreement stay open for the same reason, and
+because the model does not yet carry the transistors' error at 5 ns bursts
+(doc/failures/model_error.rst). The comparator's residual over its 30 samples is
+-0.46 to +0.43 mV at 3 sigma, against 0.25 mV (doc/failures/comparator_storage.rst). The base
+gain, the tone against the RF and the reference node's loading conflict in a passive R-2R
+with the host's 10 ohm (doc/failures/base_signal.rst). control_sar_clock_min is out of
+reach as the design review foresaw, with its analysis and the control model's output for
+each of the three count windows (doc/failures/sar_clock_min.rst).
+
+The comparator's output clamps now open from the window ramp, about 2 ns after its input
+clamps, which open at the rising edge of PA_EN. That is 3.06 to 3.30 time constants of the faster
+preamp, before the window opens at every corner, so the offset capacitors store the input
+clamps' release (review_storage_delay and review_storage_window).
 
 The conversion now reads within +0.21 dB at -4 dBm at every corner (+0.32 dB before). An
 rppd shunt on the RF path takes the middle of the reference node's code-dependent loss from
@@ -134,8 +150,8 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 
 | Bench | What it runs | Figures | CPU of one run | Runs in CI |
 |---|---|---|---|---|
-| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 659 to 829 s | 9 |
-| agreement | the model's block decks, then the conversion at -4 dBm in the high range with 5 ns bursts | code_diff_lsb | about 600 to 700 s | 3 |
+| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 481 to 558 s | 9 |
+| agreement | the model's block decks without noise runs, then the conversion at -4 dBm in the high range with 5 ns bursts, the RF kept up until the hold | code_diff_lsb, transistor_err_db | 543 to 562 s for its conversion | 3 |
 | model | attenuator AC at 182 codes, detector pair with range nets and S/Hs in seven bursts, phases, droop, four .noise runs, six mismatch runs of the detector_mismatch deck; fit and sweep | err_db, sys_db and the worst case's budget | about 3.5 min (sim) | 3 |
 | model_sys | the model's block decks without noise and mismatch runs; fit and sweep without random terms | sys_db | about 80 s (sim) | 3, and 3 more for the fault |
 | detector_mismatch | bias, attenuator, range nets, drawn pair, S/H loads | offset_mv, static_mv | about 13 s (sim, 8 ps step); 21 to 29 s (prev., 5 ps step) | 50 |
@@ -143,29 +159,34 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 | wake | bias, attenuator, range nets, drawn pair, S/H loads, from sleep | settle_us | 3 s (prev.) | 3 |
 | droop | two S/H with the comparator as load, 20 us of hold | droop_mv | 2 s (prev.) | 3, and 3 more for the fault |
 | headroom | bias, attenuator, range nets, drawn pair at the top of each range | vbc_v, base_mv | 13 to 14 s (prev.) | 6 |
-| sleep | the whole IP held in reset, PA_EN pulsing, REFIN running | i_ua | 456 to 481 s | 3 |
+| sleep | the whole IP held in reset, PA_EN pulsing, REFIN running | i_ua | 466 to 506 s | 3 |
 | sh_slew | S/H pair driven from the drawn pair at +6 dBm | slew_mv_ns | about 100 s (sim, 8 ps step) | 3 |
 | phases_div4 | phases with CMP_EN marking every fourth pulse | t_w_ns, unmarked-pulse levels, az_glitch_v | 36 to 38 s (prev.) | 3, and 6 mismatch samples at ss_cold |
-| sh_settle | bias, attenuator, range nets, drawn pair, both S/Hs with the comparator network, 5 ns and 20 ns bursts | settle_min and each side's shares | 18 to 22 s (sim) | 3 |
+| sh_settle | bias, attenuator, range nets, drawn pair, both S/Hs with the comparator network, 5 ns and 20 ns bursts | settle_min, settle_diff and each side's shares | 18 to 22 s (sim) | 3 |
+| comparator_storage | S/H pair, comparator network, preamp, latch and phases at rest over one marked pulse, and a replica network that takes a held step 0.1 ns after its input clamps open | tau_ratio, margin_ns, unstored_pct, preamp_gain | not logged | 3 |
 | base_gain | AC at 2.4 GHz of the front end at 10 codes in both ranges | gain_low, range_ratio, match_pct, refc_loss_pct | about 9 s (sim) | 3 |
 | control_model | the control's model over 232 rates, 3 duty cycles and 27 phases | sar_khz_min, sar_khz_max, eoc_clocks, first_ms | under 1 s | 1 |
 | logic | the control's RTL in Icarus, 41 cases and a reset test | failures, reset_unknowns | under 1 s | 1, and 1 more for the fault |
 | flow | the control through the stock OpenROAD flow, KLayout DRC, OpenSTA at the slow and fast corners | violations, slack_slow_ns, slack_fast_ns | 107 s (wall, two threads) | 1 |
 | pair_mismatch (detpair.toml) | the drawn pair alone, with bias and S/H loads | offset_mv | 7 to 14 s (prev.) | 50 |
 
-The whole `bash .ci/run` in a clean clone with an empty HOME took 33 minutes of wall time on 8
-cores and 240 CPU-minutes (4.0 CPU-hours, user and system, from the shell's `times`), with the
-machine otherwise idle, and 234 CPU-minutes when repeated on the final revision. That is over the 3.5 CPU-hours that a 2-core machine can take within
-CI's time. Of the benches' runs, the conversion took 109 minutes, the agreement 30 and sleep 22.
-No single run took more than 14 minutes. On this machine the previous revision's conversion
-deck ran 250 ns at tt in 158 s, against 182 to 186 s for this revision's (three at once), so
-the machine accounts for about a third more conversion time than the 451 to 554 s recorded
-before, and the circuit for about a sixth. This is open.
+The whole `bash .ci/run` in a clean clone with an empty HOME took 31.5 minutes of wall time
+on 8 cores and 224 CPU-minutes (3.73 CPU-hours, user and system, from the shell's `times`).
+Another simulation shared the machine for the first 12 minutes of that run. That is still over
+the 3.5 CPU-hours that a 2-core machine can take within CI's time (4.0 CPU-hours before),
+and it stays open. Of the benches' runs with an ngspice log, the nine conversions took 78
+minutes, the agreement's three conversions 28 minutes and sleep 24 minutes. Each run's CPU
+is higher with all eight cores busy than alone: the same conversion deck took 391 to 466 s
+in a `signoff sim` run beside one or two others. No single run took more than 10 minutes.
 
-The conversion's maximum step is 12 ps. At tt and ss_cold (-4 dBm, high range) 8, 12 and 16 ps
-all gave code 167 in an earlier revision. detector_mismatch and sh_slew run with an 8 ps step:
-against 5 ps it moves the pair's offset by 6 uV and the slew 1.4 to 1.7% low
-(doc/failures/bench_time.rst, which also records why the sleep bench could not be shortened).
+ngspice cuts the transient's truncation-error tolerance (trtol) from 7 to 1 in any deck that
+holds an XSPICE device, here the control in d_cosim and its bridges, and then the error
+estimate rather than the maximum step sets the time step. The conversion deck sets it back to
+7 with `set xtrtol=7` and runs with a 16 ps maximum step, and the sleep deck sets 3. Against
+the previous settings the conversion kept its codes and p_mw within 0.001 mW at tt and ss_cold
+in 21 to 40% less CPU, and sleep's i_ua moved by 2.2 nA or less (doc/failures/bench_time.rst).
+detector_mismatch and sh_slew run with an 8 ps step: against 5 ps it moves the pair's offset
+by 6 uV and the slew 1.4 to 1.7% low (doc/failures/bench_time.rst).
 Review decks that no row uses (atten_switch, atten_ladder, window_5ns, noise_5ns) run with
 `signoff sim signoff/weydet.toml BENCH --corner tt`. The crossings of doc/design_review.rst run
 with `signoff sim crossings/weydet_crossings.toml BENCH --corner NAME`, outside CI.
