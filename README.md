@@ -150,8 +150,8 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 
 | Bench | What it runs | Figures | CPU of one run | Runs in CI |
 |---|---|---|---|---|
-| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 481 to 558 s | 9 |
-| agreement | the model's block decks without noise runs, then the conversion at -4 dBm in the high range with 5 ns bursts, the RF kept up until the hold | code_diff_lsb, transistor_err_db | 543 to 562 s for its conversion | 3 |
+| conversion | the whole IP, ten SAR clocks at 10 MHz and 50% duty, 1 us of 2.4 GHz | err_db, p_mw, code | 488 to 547 s | 9 |
+| agreement | the model's block decks without noise runs, then the conversion at -4 dBm in the high range with 5 ns bursts, the RF kept up until the hold | code_diff_lsb, transistor_err_db | 458 to 464 s for its conversion | 3 |
 | model | attenuator AC at 182 codes, detector pair with range nets and S/Hs in seven bursts, phases, droop, four .noise runs, six mismatch runs of the detector_mismatch deck; fit and sweep | err_db, sys_db and the worst case's budget | about 3.5 min (sim) | 3 |
 | model_sys | the model's block decks without noise and mismatch runs; fit and sweep without random terms | sys_db | about 80 s (sim) | 3, and 3 more for the fault |
 | detector_mismatch | bias, attenuator, range nets, drawn pair, S/H loads | offset_mv, static_mv | about 13 s (sim, 8 ps step); 21 to 29 s (prev., 5 ps step) | 50 |
@@ -159,7 +159,7 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 | wake | bias, attenuator, range nets, drawn pair, S/H loads, from sleep | settle_us | 3 s (prev.) | 3 |
 | droop | two S/H with the comparator as load, 20 us of hold | droop_mv | 2 s (prev.) | 3, and 3 more for the fault |
 | headroom | bias, attenuator, range nets, drawn pair at the top of each range | vbc_v, base_mv | 13 to 14 s (prev.) | 6 |
-| sleep | the whole IP held in reset, PA_EN pulsing, REFIN running | i_ua | 466 to 506 s | 3 |
+| sleep | the whole IP held in reset, PA_EN pulsing, REFIN running | i_ua | 385 to 400 s | 3 |
 | sh_slew | S/H pair driven from the drawn pair at +6 dBm | slew_mv_ns | about 100 s (sim, 8 ps step) | 3 |
 | phases_div4 | phases with CMP_EN marking every fourth pulse | t_w_ns, unmarked-pulse levels, az_glitch_v | 36 to 38 s (prev.) | 3, and 6 mismatch samples at ss_cold |
 | sh_settle | bias, attenuator, range nets, drawn pair, both S/Hs with the comparator network, 5 ns and 20 ns bursts | settle_min, settle_diff and each side's shares | 18 to 22 s (sim) | 3 |
@@ -170,14 +170,15 @@ unless a note says otherwise, and "sim" a `signoff sim` run of this deck.
 | flow | the control through the stock OpenROAD flow, KLayout DRC, OpenSTA at the slow and fast corners | violations, slack_slow_ns, slack_fast_ns | 107 s (wall, two threads) | 1 |
 | pair_mismatch (detpair.toml) | the drawn pair alone, with bias and S/H loads | offset_mv | 7 to 14 s (prev.) | 50 |
 
-The whole `bash .ci/run` in a clean clone with an empty HOME took 31.5 minutes of wall time
-on 8 cores and 224 CPU-minutes (3.73 CPU-hours, user and system, from the shell's `times`).
-Another simulation shared the machine for the first 12 minutes of that run. That is still over
-the 3.5 CPU-hours that a 2-core machine can take within CI's time (4.0 CPU-hours before),
-and it stays open. Of the benches' runs with an ngspice log, the nine conversions took 78
-minutes, the agreement's three conversions 28 minutes and sleep 24 minutes. Each run's CPU
-is higher with all eight cores busy than alone: the same conversion deck took 391 to 466 s
-in a `signoff sim` run beside one or two others. No single run took more than 10 minutes.
+The whole `bash .ci/run` in a clean clone with an empty HOME, on revision 8c2ed59 with the
+machine otherwise idle, took 28.7 minutes of wall time on 8 cores and 210 CPU-minutes (3.50
+CPU-hours, user and system, from the shell's `times`; 4.0 CPU-hours before). That is at the
+3.5 CPU-hours that a 2-core machine can take within CI's time, with no margin, and short of
+3.0. Every figure in values.csv was identical to the run of f5c9a3c. Of the benches' runs
+with an ngspice log, the nine conversions took 488 to 547 s each (76 minutes), the agreement's
+three conversions 458 to 464 s and sleep 385 to 400 s. Each run's CPU is higher with all eight
+cores busy than alone: the same conversion deck took 391 to 466 s in a `signoff sim` run
+beside one or two others. No single run took more than 10 minutes.
 
 ngspice cuts the transient's truncation-error tolerance (trtol) from 7 to 1 in any deck that
 holds an XSPICE device, here the control in d_cosim and its bridges, and then the error
