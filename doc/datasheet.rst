@@ -41,12 +41,17 @@ Pins
 Pin          Dir    Function
 ===========  =====  ==============================================================
 VDD, VSS     power  1.14 to 1.26 V
-RFIN         in     coupled PA sample, high impedance (R_M into the range net).
-                    The coupler and its 6 dB network are on the board, so 0 dBm
-                    at the port is 160 mV peak here
-REFIN        in     continuous 2.4 GHz reference from the host's buffer, 160 mV
-                    peak in the low range and 320 mV in the high range, AC-coupled
-                    on chip (41 pF)
+RFIN         in     coupled PA sample. The coupler and its 6 dB network are on
+                    the board. At the port, 0 dBm is an EMF of 160 mV peak
+                    behind the board's 25 ohm, as in Operating conditions. The
+                    pin itself sits a few percent lower, because the IP loads
+                    that source (R_M into the range net, the shunt and bias
+                    resistors to VCM)
+REFIN        in     continuous 2.4 GHz reference from the host's buffer, a peak
+                    EMF of 160 mV in the low range and 320 mV in the high range
+                    behind the buffer's 10 ohm, as in Operating conditions. The
+                    pin sits lower because the ladder loads it. AC-coupled on
+                    chip (41 pF)
 IREF         in     10 uA into the IP
 PA_EN        in     PA enable, 50 kHz to 10 MHz, 5% to 50% duty. Gated with EN at
                     the pin, so it clocks nothing while the IP sleeps

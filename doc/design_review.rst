@@ -301,6 +301,24 @@ Cases of the fourth review: the detection error at 5 ns bursts
      - Not taken up here. The noise review bench still does not finish
      - Open
 
+Findings on the datasheet
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D1
+     - Pin table gave RFIN and REFIN amplitudes at the pins, not the source EMFs the code assumes
+     - a board built to it reads high
+     - Source EMFs behind 25 and 10 ohm, with the pins lower
+     - text only
+
 Crossings
 ---------
 
